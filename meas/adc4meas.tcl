@@ -507,50 +507,41 @@ proc ::adc4meas::sndr {codes cycles} {
 # Simulator log
 
 # ngspice's d_cosim cannot roll back. When ngspice rejects a time step after
-# Icarus has advanced, d_cosim reports the two times over three lines and the
-# Icarus shim adds a time-reversal line. We accept exactly those, take the lag
-# from each three-line report, and refuse every other error line.
+# Icarus has advanced, the Icarus shim reports the time reversal with both
+# times in seconds, and d_cosim may report them over three lines. We accept
+# exactly those, take the lag of the logic from each, and refuse every other
+# error line.
 proc ::adc4meas::simulator_log {text} {
     set lines [split $text \n]
     set count [llength $lines]
     set reports 0
-    set reversals 0
     set lag_max 0.0
     for {set i 0} {$i < $count} {incr i} {
         set line [lindex $lines $i]
+        set where "line [expr {$i + 1}]"
         if {[string match "*XSPICE time is behind vtime:*" $line]} {
-            set analog [lindex $lines [expr {$i + 1}]]
-            set logic [lindex $lines [expr {$i + 2}]]
-            if {![regexp {^\s*XSPICE\s+(\S+)\s*$} $analog -> analog_time]
-                || ![regexp {^\s*Cosim\s+(\S+)\s*$} $logic -> logic_time]} {
-                error "line [expr {$i + 1}]: a co-simulation report without its XSPICE and Cosim times"
+            if {![regexp {^\s*XSPICE\s+(\S+)\s*$} [lindex $lines [expr {$i + 1}]] -> analog]
+                || ![regexp {^\s*Cosim\s+(\S+)\s*$} [lindex $lines [expr {$i + 2}]] -> logic]} {
+                error "$where: a co-simulation report without its XSPICE and Cosim times"
             }
-            set lag [expr {[Number $logic_time "line [expr {$i + 3}]"]
-                           - [Number $analog_time "line [expr {$i + 2}]"]}]
-            if {$lag < 0} {
-                error "line [expr {$i + 1}]: the logic is behind the analog time, not ahead"
-            }
-            set lag_max [expr {max($lag_max, $lag * 1e12)}]
-            incr reports
+            set lag [expr {[Number $logic $where] - [Number $analog $where]}]
             incr i 2
-            continue
-        }
-        if {[regexp {Error: time reversal \(([^)]*)\) in Icarus Shim VPI} $line -> times]} {
-            if {![regexp {^\s*(\S+)->(\S+)\s*$} $times -> later earlier]} {
-                error "line [expr {$i + 1}]: time reversal without its two times"
+        } elseif {[regexp {Error: time reversal \(([^)]*)\) in Icarus Shim VPI} $line -> times]} {
+            if {![regexp {^\s*(\S+)->(\S+)\s*$} $times -> logic analog]} {
+                error "$where: a time reversal without its two times"
             }
-            Number $later "line [expr {$i + 1}]"
-            Number $earlier "line [expr {$i + 1}]"
-            incr reversals
+            set lag [expr {[Number $logic $where] - [Number $analog $where]}]
+        } elseif {[regexp -nocase {(^|[^[:alnum:]_])(error|fatal)\y} $line]
+                  || [regexp -nocase {timestep too small|aborted|no such vector} $line]} {
+            error "$where: $line"
+        } else {
             continue
         }
-        if {[regexp -nocase {(^|[^[:alnum:]_])(error|fatal)\y} $line]
-            || [regexp -nocase {timestep too small|simulation\(s\) aborted|no such vector|aborted} $line]} {
-            error "line [expr {$i + 1}]: $line"
+        if {$lag < 0} {
+            error "$where: the logic is behind the analog time, not ahead"
         }
+        set lag_max [expr {max($lag_max, $lag * 1e12)}]
+        incr reports
     }
-    if {$reversals > $reports} {
-        error "$reversals time reversals but only $reports co-simulation reports"
-    }
-    return [dict create cosim_reports $reports cosim_reversals $reversals cosim_lag_max_ps $lag_max]
+    return [dict create cosim_reports $reports cosim_lag_max_ps $lag_max]
 }

@@ -24,7 +24,7 @@ its lower transition.
 | `adc4meas::histogram_file_figures path` | `read_histogram` followed by `histogram_figures` |
 | `adc4meas::sine_fit codes cycles` | dict `samples cycles dc amplitude signal_power noise_power sndr_db enob` |
 | `adc4meas::sndr codes cycles` | SNDR in dB |
-| `adc4meas::simulator_log text` | dict `cosim_reports cosim_reversals cosim_lag_max_ps` from an ngspice log; an error line other than d_cosim's time reports raises an error |
+| `adc4meas::simulator_log text` | dict `cosim_reports cosim_lag_max_ps` from an ngspice log; an error line other than the co-simulation time reports raises an error |
 | `adc4meas::worst values ?first?` | `{value index}` of the largest magnitude, sign kept, index counted from `first` (default 0) |
 
 Every procedure raises a Tcl error on bad input instead of returning figures.
