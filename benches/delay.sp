@@ -2,6 +2,7 @@
 .include $ROOT/spice/slice.spice
 .include $ROOT/spice/code_group.spice
 .include $ROOT/spice/end_cells.spice
+.include $ROOT/build/spice/window_mux.spice
 
 .param tper = 2.5n
 
@@ -25,7 +26,7 @@ Rin vin_src vin 50
 Cbus vin 0 150f
 
 * the group under test: slice 0 active, its neighbours gated and grounded
-Xg vin vin vin vin cal ck vdd 0 0 0 0 q0 q1 q2 q3 0 0 0 0 lo t4 vdd 0 code_group
+Xg vdd 0 vin vin vin vin cal ck vdd 0 0 0 0 q0 q1 q2 q3 lo t1 t2 t3 t4 code_group
 * the rest of the ladder
 Xl2 t4 u2a u2b u2c t8 0 ladder_segment
 Xl3 t8 u3a u3b u3c t12 0 ladder_segment
@@ -43,9 +44,9 @@ Xl14 t52 u14a u14b u14c t56 0 ladder_segment
 Xl15 t56 u15a u15b u15c t60 0 ladder_segment
 Xl16 t60 u16a u16b u16c hi 0 ladder_segment
 
-* CAL line in conversion: its load and the last selected tap
-Xtsel cal vdd hi vdd 0 end_bottom
-Ccal cal 0 60f
+* the group's CAL node in conversion, parked at its window's highest tap
+Xw vdd 0 cal 0 vdd lo t1 t2 t3 t4 u2a u2b u2c t8 u3a u3b u3c t12 u4a u4b u4c t16
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 window_mux_1
 * logic input register
 Cq0 q0 0 2f
 

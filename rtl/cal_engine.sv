@@ -1,5 +1,7 @@
 // Start-up calibration of adc4. The engine ramps the 65-tap ladder one tap per cycle and gives each
-// threshold, in ascending order, the free comparator whose first high lies closest to it. Free
+// threshold, in ascending order, the free comparator whose first high lies closest to it. A
+// comparator of group j sees the ramp only through its window, taps 4j - 12 to 4j + 12, so one that
+// is already high at the window's lowest tap or still low at its highest is no candidate. Free
 // comparators sit on a stack ordered by trip tap, so a pending threshold either takes the first
 // comparator that trips above it or pops the stack top once the ramp passes the top's mirror tap.
 // Counts over each tap's first highs trail the ramp by one or two cycles, and the last tap is
@@ -9,6 +11,8 @@ module cal_engine (
   input  logic        rst_n,
   input  logic [59:0] q,
   output logic [64:0] tap,
+  output logic [15:1] park_lo,
+  output logic [15:1] park_hi,
   output logic [59:0] en,
   output logic        calmode,
   output logic        cal_done,
@@ -49,11 +53,56 @@ module cal_engine (
     else if (count != 7'd68) count <= count + 7'd1;
 
   // ladder tap
+  logic [64:0] tap_next;
+
+  assign tap_next = tap[64] ? tap : {tap[63:0], 1'b0};
+
   always_ff @(posedge clk or negedge sync_rst_n)
     if (!sync_rst_n) tap <= 65'd1;
-    else if (!tap[64]) tap <= {tap[63:0], 1'b0};
+    else             tap <= tap_next;
+
+  // windows
+  // Each group's CAL node is parked at its window's lowest tap while the ramp is below the window
+  // and at its highest above it. The park lines are registered from the same next tap as TAP.
+  // Outputs are looked at only while the decided tap lies in the window, and a first high counts
+  // only above the window's lowest tap.
+  logic [15:1] park_lo_next, park_hi_next;
+  logic [15:1] in_window;
+  logic [15:1] recordable;
+
+  for (genvar g = 1; g <= 15; g++) begin : window
+    localparam int LOW  = (4 * g - 12 < 0) ? 0 : 4 * g - 12;
+    localparam int HIGH = (4 * g + 12 > 64) ? 64 : 4 * g + 12;
+
+    if (LOW > 0) begin : below
+      assign park_lo_next[g] = ~|tap_next[64:LOW];
+    end else begin : bottom
+      assign park_lo_next[g] = 1'b0;
+    end
+
+    if (HIGH < 64) begin : above
+      assign park_hi_next[g] = |tap_next[64:HIGH + 1];
+    end else begin : top
+      assign park_hi_next[g] = 1'b0;
+    end
+
+    assign in_window[g]  = ramp && step >= 7'(LOW) && step <= 7'(HIGH);
+    assign recordable[g] = ramp && step > 7'(LOW) && step <= 7'(HIGH);
+  end
+
+  // reset: tap 0, groups 4 to 15 parked low
+  always_ff @(posedge clk or negedge sync_rst_n)
+    if (!sync_rst_n) begin
+      park_lo <= 15'b111111111111000;
+      park_hi <= '0;
+    end else begin
+      park_lo <= park_lo_next;
+      park_hi <= park_hi_next;
+    end
 
   // per-comparator state
+  logic [COMPARATORS-1:0] seen;
+  logic [COMPARATORS-1:0] window_q;
   logic [COMPARATORS-1:0] tripped;
   logic [COMPARATORS-1:0] taken;
   logic [6:0]             trip_tap [COMPARATORS];
@@ -73,7 +122,11 @@ module cal_engine (
   logic [BLOCKS-1:0]        block_any;
   logic [BLOCKS-1:0][2:0]   block_first;
 
-  assign arrival     = ramp ? PADDED'(q & ~tripped) : '0;
+  for (genvar i = 0; i < COMPARATORS; i++) begin : window_filter
+    assign window_q[i] = q[i] && recordable[i / 4 + 1] && !seen[i];
+  end
+
+  assign arrival     = PADDED'(window_q);
   assign any_arrival = |arrival;
 
   for (genvar k = 0; k < BLOCKS; k++) begin : block
@@ -273,12 +326,14 @@ module cal_engine (
 
     always_ff @(posedge clk or negedge sync_rst_n)
       if (!sync_rst_n) begin
+        seen[i]     <= 1'b0;
         tripped[i]  <= 1'b0;
         taken[i]    <= 1'b0;
         trip_tap[i] <= '0;
         position[i] <= '0;
       end else if (ramp) begin
-        if (q[i])        tripped[i]  <= 1'b1;
+        if (q[i] && in_window[i / 4 + 1]) seen[i] <= 1'b1;
+        if (arrival[i])  tripped[i]  <= 1'b1;
         if (arrival[i])  trip_tap[i] <= step;
         if (arrival2[i]) position[i] <= block_top[K] - 6'(local2[i]);
         if (placed_taken[i] || popped[i]) taken[i] <= 1'b1;

@@ -27,18 +27,21 @@ set period 2.5e-9
 set release_edge 3
 set latency 3
 
-# run one deck, fail on any simulator error
+# run one deck; any simulator error fails it, and the co-simulation lag is bounded
+set cosim_lag_bound_ps 50.0
 proc run_deck {dir name} {
     set log [file join $dir $name.log]
     if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1} message]} {
         error "ngspice failed on $name: $message (see $log)"
     }
-    set text [read_text $log]
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {no such vector}} {
-        if {[regexp $pattern $text line]} {
-            error "ngspice reported '$line' in $name (see $log)"
-        }
+    if {[catch {::adc4meas::simulator_log [read_text $log]} message]} {
+        error "ngspice log of $name: $message (see $log)"
     }
+    set lag [dict get $message cosim_lag_max_ps]
+    if {$lag > $::cosim_lag_bound_ps} {
+        error "the logic ran $lag ps ahead of the analog time in $name, more than $::cosim_lag_bound_ps ps (see $log)"
+    }
+    return $message
 }
 
 proc read_text {path} {
@@ -122,13 +125,27 @@ set first_decision 71
 set last_edge [expr {$first_decision + $conversions - 1 + $latency}]
 set stop [expr {[edge_time $last_edge] + 2.0e-9}]
 write_function_deck [file join $dir deck1.sp] $root $vvp $vdd $period $release_edge $stop
-run_deck $dir deck1
+set log1 [run_deck $dir deck1]
 set run1 [read_table [file join $dir deck1.txt]]
 
-# recorded trip taps; TAP must be one-hot at every decision
-set release_time [expr {($release_edge + 0.5) * $period}]
-set calibrating {}
+# calibration windows: group j sees taps 4j-12 to 4j+12 on its own CAL node
+proc window_low {group} { return [expr {max(0, 4 * $group - 12)}] }
+proc window_high {group} { return [expr {min(64, 4 * $group + 12)}] }
+
+proc cal_node {group} { return xadc.xcore.cal$group }
+proc tap_node {tap} {
+    if {$tap == 0} { return refn }
+    if {$tap == 64} { return refp }
+    return xadc.xcore.lad$tap
+}
+
+# recorded trip taps, inside each comparator's window; TAP must be one-hot at every decision.
+# A comparator already high at its window's lowest tap is marked below it, one never high up to
+# its highest tap above it: the engine takes neither.
 set trip_tap [dict create]
+set outside_window [dict create]
+set cal_path_error 0.0
+set cal_path_worst ""
 for {set n 3} {$n <= 67} {incr n} {
     set decided [expr {[edge_time $n] - 0.25e-9}]
     set selected {}
@@ -139,10 +156,32 @@ for {set n 3} {$n <= 67} {incr n} {
         error "edge $n: TAP is not one-hot ([llength $selected] high: $selected)"
     }
     set tap [lindex $selected 0]
+
+    # each local CAL node against its selected tap at the bench clock edge, just before the
+    # slices decide
+    for {set group 1} {$group <= 15} {incr group} {
+        if {$tap < [window_low $group] || $tap > [window_high $group]} continue
+        set error_mv [expr {1e3 * abs([sample $run1 [cal_node $group] [edge_time $n]]
+                                       - [sample $run1 [tap_node $tap] [edge_time $n]])}]
+        if {$error_mv > $cal_path_error} {
+            set cal_path_error $error_mv
+            set cal_path_worst "group $group, tap $tap, edge $n"
+        }
+    }
+
     set latched [expr {[edge_time $n] + 2.25e-9}]
     for {set k 0} {$k < 60} {incr k} {
-        if {![dict exists $trip_tap $k] && [high $run1 q$k $latched]} {
-            dict set trip_tap $k $tap
+        set group [expr {$k / 4 + 1}]
+        if {[dict exists $trip_tap $k] || [dict exists $outside_window $k]} continue
+        if {$tap < [window_low $group] || $tap > [window_high $group]} continue
+        if {[high $run1 q$k $latched]} {
+            if {$tap == [window_low $group]} {
+                dict set outside_window $k below
+            } else {
+                dict set trip_tap $k $tap
+            }
+        } elseif {$tap == [window_high $group]} {
+            dict set outside_window $k above
         }
     }
 }
@@ -173,7 +212,13 @@ for {set k 0} {$k < 60} {incr k} {
 puts "recorded trip taps (comparator: tap, * assigned)"
 set line ""
 for {set k 0} {$k < 60} {incr k} {
-    set tap [expr {[dict exists $trip_tap $k] ? [dict get $trip_tap $k] : "none"}]
+    if {[dict exists $trip_tap $k]} {
+        set tap [dict get $trip_tap $k]
+    } elseif {[dict exists $outside_window $k]} {
+        set tap [expr {[dict get $outside_window $k] eq "below" ? "<" : ">"}]
+    } else {
+        error "comparator $k has neither a trip tap nor an outside mark"
+    }
     append line [format "%3d:%-4s%s " $k $tap [expr {$k in $assigned ? "*" : " "}]]
     if {$k % 4 == 3} {
         puts "  group [expr {$k / 4 + 1}]  $line"
@@ -181,6 +226,10 @@ for {set k 0} {$k < 60} {incr k} {
     }
 }
 puts "calibration done [format %.2f [expr {$done_time * 1e9}]] ns, cycle $cal_cycles after release"
+puts "cal_path_error_mv = [format %.4g $cal_path_error]"
+puts "cal_path_error worst at $cal_path_worst"
+puts "cosim_lag_max_ps = [format %.4g [dict get $log1 cosim_lag_max_ps]]"
+puts "cosim_reports = [dict get $log1 cosim_reports]"
 
 # spread of the comparator offsets from the recorded taps (quarter-LSB resolution)
 set sum 0.0
@@ -218,16 +267,16 @@ puts "cal_cycles = $cal_cycles"
 puts "cal_err = $cal_err"
 puts "assigned_comparators = [llength $assigned]"
 # a comparator whose offset puts it beyond the ramp's ends never trips, or trips on tap 0
-puts "untripped_comparators = [expr {60 - [dict size $trip_tap]}]"
-set at_bottom 0
-dict for {k tap} $trip_tap {
-    if {$tap == 0} { incr at_bottom }
+set below 0
+dict for {k side} $outside_window {
+    if {$side eq "below"} { incr below }
 }
-puts "comparators_high_at_tap0 = $at_bottom"
+puts "comparators_below_window = $below"
+puts "comparators_above_window = [expr {[dict size $outside_window] - $below}]"
 
 # deck 2: a staircase on each assigned slice input, first coarse around the recorded tap, then
-# fine around the coarse trip. The coarse pass spans 3.2 LSB either side, because the CAL line
-# put recorded taps more than 32 mV from the VIN trips at ss_cold.
+# fine around the coarse trip. The coarse pass spans 1.2 LSB either side, which holds the local
+# CAL node's error and the kick differences between calibration and conversion many times over.
 proc staircase_trips {name starts step steps} {
     global dir root vdd period assigned
     write_trip_deck [file join $dir $name.sp] $root $vdd $period $assigned $starts $step $steps $name
@@ -250,8 +299,8 @@ proc staircase_trips {name starts step steps} {
     return $found
 }
 
-set coarse_step [expr {0.16 * $lsb}]
-set coarse_steps 40
+set coarse_step [expr {0.1 * $lsb}]
+set coarse_steps 24
 set starts [dict create]
 foreach k $assigned {
     set centre [expr {$refn + ([dict get $trip_tap $k] - 0.5) * $lsb / 4.0}]
@@ -289,12 +338,28 @@ foreach name {dnl_lsb missing_codes inl_lsb inl_endpoint_lsb offset_lsb gain_err
 }
 puts "trips_outside_tap = $outside"
 
-# the same from recorded taps alone, and before calibration (first comparator of each group)
+# mean shift between calibration and conversion: fine trip less the middle of the recorded tap
+# interval, over the assigned comparators
+set shift 0.0
+foreach k $assigned {
+    set middle [expr {$refn + ([dict get $trip_tap $k] - 0.5) * $lsb / 4.0}]
+    set shift [expr {$shift + ([dict get $fine $k] - $middle) / $lsb}]
+}
+puts "cal_shift_lsb = [format %.4g [expr {$shift / [llength $assigned]}]]"
+
+# the same from recorded taps alone, and before calibration (first comparator of each group).
+# A comparator outside its window is placed half a tap beyond the window's end, which bounds it.
 proc tap_voltages {comparators} {
     set volts {}
     foreach k $comparators {
-        # one that never tripped lies above the last tap
-        set tap [expr {[dict exists $::trip_tap $k] ? [dict get $::trip_tap $k] : 65}]
+        set group [expr {$k / 4 + 1}]
+        if {[dict exists $::trip_tap $k]} {
+            set tap [dict get $::trip_tap $k]
+        } elseif {[dict get $::outside_window $k] eq "below"} {
+            set tap [window_low $group]
+        } else {
+            set tap [expr {[window_high $group] + 1}]
+        }
         lappend volts [expr {$::refn + ($tap - 0.5) * $::lsb / 4.0}]
     }
     return $volts

@@ -54,7 +54,7 @@ proc write_function_deck {path root vvp vdd period release_edge stop} {
     set text [deck_head "adc4 function: reset, calibration and conversion with the logic" $root]
     append text "
 * the instance first, so that a seed draws the same devices as in deck 2
-[wrapped [concat Xadc vsupply 0 vin refp refn clk [names tap 0 64] [names en 0 59] calmode [names q 0 59] clkl adc4_analog]]
+[wrapped [concat Xadc vsupply 0 vin refp refn clk [names tap 0 64] [names park_lo 1 15] [names park_hi 1 15] [names en 0 59] calmode [names q 0 59] clkl adc4_analog]]
 
 [supplies $vdd $period]
 * reset released between edges $release_edge and [expr {$release_edge + 1}]
@@ -68,21 +68,21 @@ Rin vin_src vin 50
 * d_cosim adds 1 ns of its own to every output unless its delay is set, so it is zeroed here
 [wrapped [concat ain \[ clkl rst_n [names q 0 59] \] \[ dclk drst [names dq 0 59] \] to_logic]]
 .model to_logic adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)
-[wrapped [concat alogic \[ [names_down dq 0 59] drst dclk \] \[ [names_down dout 0 131] \] logic]]
+[wrapped [concat alogic \[ [names_down dq 0 59] drst dclk \] \[ [names_down dout 0 161] \] logic]]
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-12
-[wrapped [concat aout \[ [names dout 0 131] \] \[ [names tap 0 64] [names en 0 59] calmode cal_done cal_err [names d 0 3] \] from_logic]]
+[wrapped [concat aout \[ [names dout 0 161] \] \[ [names tap 0 64] [names en 0 59] calmode cal_done cal_err [names d 0 3] [names park_lo 1 15] [names park_hi 1 15] \] from_logic]]
 .model from_logic dac_bridge(out_low=0 out_high=$vdd t_rise=75p t_fall=75p)
 
 .option method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames
-[wrapped [concat save vin cal_done cal_err calmode [names d 0 3] [names q 0 59] [names tap 0 64] [names en 0 59] xadc.xcore.cal xadc.xcore.lad4 xadc.xcore.xg1.xs0.outp xadc.xcore.xg1.xs0.outn xadc.xcore.xg1.xs0.inp xadc.xcore.xg1.xs0.inn]]
+[wrapped [concat save vin refp refn cal_done cal_err calmode [names d 0 3] [names q 0 59] [names tap 0 64] [names en 0 59] [names xadc.xcore.cal 1 15] [names xadc.xcore.lad 1 63] xadc.xcore.xg1.xs0.outp xadc.xcore.xg1.xs0.outn xadc.xcore.xg1.xs0.inp xadc.xcore.xg1.xs0.inn]]
 tran 0.25n $stop
 rusage time
 linearize
-[wrapped [concat wrdata [file join [file dirname $path] deck1.txt] vin cal_done cal_err calmode [names d 0 3] [names q 0 59] [names tap 0 64] [names en 0 59]]]
-[wrapped [concat wrdata [file join [file dirname $path] deck1_nodes.txt] vin xadc.xcore.cal xadc.xcore.lad4 xadc.xcore.xg1.xs0.outp xadc.xcore.xg1.xs0.outn xadc.xcore.xg1.xs0.inp xadc.xcore.xg1.xs0.inn q0 tap4 calmode]]
+[wrapped [concat wrdata [file join [file dirname $path] deck1.txt] vin refp refn cal_done cal_err calmode [names d 0 3] [names q 0 59] [names tap 0 64] [names en 0 59] [names xadc.xcore.cal 1 15] [names xadc.xcore.lad 1 63]]]
+[wrapped [concat wrdata [file join [file dirname $path] deck1_nodes.txt] vin xadc.xcore.cal1 xadc.xcore.lad4 xadc.xcore.xg1.xs0.outp xadc.xcore.xg1.xs0.outn xadc.xcore.xg1.xs0.inp xadc.xcore.xg1.xs0.inn q0 tap4 calmode]]
 .endc
 .end
 "
@@ -102,9 +102,10 @@ proc write_trip_deck {path root vdd period assigned starts step steps name} {
     }
     set taps [lrepeat 64 0]
     lappend taps vsupply
+    set parks [concat [lrepeat 15 0] [lrepeat 12 vsupply] [lrepeat 3 0]]
     append text "
 * the core whole and first, so that the seed draws the same devices as in deck 1
-[wrapped [concat Xcore vsupply 0 $inputs refp refn clk $taps $enables 0 [names q 0 59] clkl adc4_core]]
+[wrapped [concat Xcore vsupply 0 $inputs refp refn clk $taps $parks $enables 0 [names q 0 59] clkl adc4_core]]
 
 [supplies $vdd $period]
 Vpark park 0 {(vrefp + vrefn)/2}

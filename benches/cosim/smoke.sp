@@ -21,13 +21,16 @@ ain [ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vs
 + dq2 dq1 dq0 drst dclk ] bridge_in
 .model bridge_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 
-* logic, d_in = {Q, RST_N, CLK} and d_out = {D, CAL_ERR, CAL_DONE, CALMODE, EN, TAP}, top bit first
+* logic, d_in = {Q, RST_N, CLK} and d_out = {PARK_HI, PARK_LO, D, CAL_ERR, CAL_DONE, CALMODE, EN, TAP},
+* top bit first
 adut [ dq59 dq58 dq57 dq56 dq55 dq54 dq53 dq52 dq51 dq50 dq49 dq48 dq47 dq46 dq45 dq44 dq43 dq42
 + dq41 dq40 dq39 dq38 dq37 dq36 dq35 dq34 dq33 dq32 dq31 dq30 dq29 dq28 dq27 dq26 dq25 dq24 dq23
 + dq22 dq21 dq20 dq19 dq18 dq17 dq16 dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3
 + dq2 dq1 dq0 drst dclk ]
-+ [ dd3 dd2 dd1 dd0 derr ddone dcalm den59 den58 den57 den56 den55 den54 den53 den52 den51 den50
-+ den49 den48 den47 den46 den45 den44 den43 den42 den41 den40 den39 den38 den37 den36 den35
++ [ dphi15 dphi14 dphi13 dphi12 dphi11 dphi10 dphi9 dphi8 dphi7 dphi6 dphi5 dphi4 dphi3 dphi2
++ dphi1 dplo15 dplo14 dplo13 dplo12 dplo11 dplo10 dplo9 dplo8 dplo7 dplo6 dplo5 dplo4 dplo3 dplo2
++ dplo1 dd3 dd2 dd1 dd0 derr ddone dcalm den59 den58 den57 den56 den55 den54 den53 den52 den51
++ den50 den49 den48 den47 den46 den45 den44 den43 den42 den41 den40 den39 den38 den37 den36 den35
 + den34 den33 den32 den31 den30 den29 den28 den27 den26 den25 den24 den23 den22 den21 den20
 + den19 den18 den17 den16 den15 den14 den13 den12 den11 den10 den9 den8 den7 den6 den5 den4 den3
 + den2 den1 den0 dtap64 dtap63 dtap62 dtap61 dtap60 dtap59 dtap58 dtap57 dtap56 dtap55 dtap54

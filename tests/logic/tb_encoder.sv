@@ -9,6 +9,7 @@ module tb_encoder;
   logic        RST_N = 1'b1;
   logic [59:0] Q = '0;
   wire  [64:0] TAP;
+  wire  [15:1] PARK_LO, PARK_HI;
   wire  [59:0] EN;
   wire         CALMODE, CAL_DONE, CAL_ERR;
   wire  [3:0]  D;

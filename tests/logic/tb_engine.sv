@@ -9,6 +9,7 @@ module tb_engine;
   logic        RST_N = 1'b0;
   logic [59:0] Q = '0;
   wire  [64:0] TAP;
+  wire  [15:1] PARK_LO, PARK_HI;
   wire  [59:0] EN;
   wire         CALMODE, CAL_DONE, CAL_ERR;
   wire  [3:0]  D;
@@ -24,15 +25,26 @@ module tb_engine;
   int     passed = 0;
   int     failed = 0;
 
-  // comparator array: decides on the tap present at the edge, output settles 1 ns later
+  // comparator array: each group decides on its CAL node at the edge, output settles 1 ns later
+  // The node is the selected tap inside the window and the parked end outside it. A group whose
+  // park lines disagree with TAP fails the case.
   logic [59:0] decision;
   int          decided_tap;
+  int          seen_tap [16];
+  bit          park_wrong;
 
   always @(posedge CLK) begin
     decided_tap = tap_index(TAP);
+    for (int g = 1; g <= 15; g++) begin
+      if (PARK_LO[g] !== (decided_tap < window_low(4 * g - 4))
+          || PARK_HI[g] !== (decided_tap > window_high(4 * g - 4))) park_wrong = 1;
+      seen_tap[g] = PARK_LO[g] ? window_low(4 * g - 4)
+                  : PARK_HI[g] ? window_high(4 * g - 4) : decided_tap;
+    end
     for (int i = 0; i < 60; i++) begin
-      decision[i] = (trip[i] != NEVER) && (decided_tap >= trip[i]);
-      if (flicker && decision[i] && decided_tap > trip[i] && $dist_uniform(seed, 0, 3) == 0)
+      decision[i] = (trip[i] != NEVER) && (seen_tap[i / 4 + 1] >= trip[i]);
+      if (flicker && decision[i] && seen_tap[i / 4 + 1] > trip[i]
+          && seen_tap[i / 4 + 1] > window_low(i) && $dist_uniform(seed, 0, 3) == 0)
         decision[i] = 1'b0;
     end
     Q <= #1.0 decision;
@@ -50,6 +62,7 @@ module tb_engine;
     error_sets += expected_err;
     RST_N = 1'b0;
     repeat (3) @(posedge CLK);
+    park_wrong = 0;
     #(phase) RST_N = 1'b1;
     repeat (69) @(posedge CLK);
     #0.4;
@@ -57,12 +70,13 @@ module tb_engine;
     @(posedge CLK);
     #0.4;
     ok = ok && (CAL_DONE === 1'b1) && (CALMODE === 1'b0) && (CAL_ERR === expected_err)
-            && (EN === expected_mask());
+            && (EN === expected_mask()) && !park_wrong;
     if (ok) passed++;
     else begin
       failed++;
-      $display("FAIL %s: EN %h expected %h, CAL_ERR %b expected %b, CAL_DONE %b",
-               name, EN, expected_mask(), CAL_ERR, expected_err, CAL_DONE);
+      $display("FAIL %s: EN %h expected %h, CAL_ERR %b expected %b, CAL_DONE %b, park lines %s",
+               name, EN, expected_mask(), CAL_ERR, expected_err, CAL_DONE,
+               park_wrong ? "wrong" : "right");
       $write("  trips:");
       for (int i = 0; i < 60; i++) $write(" %0d", trip[i]);
       $write("\n");
@@ -107,6 +121,10 @@ module tb_engine;
     end
   endtask
 
+  function automatic int beyond(int t);
+    return (t > 64) ? NEVER : t;
+  endfunction
+
   task automatic directed_set(input int kind);
     for (int i = 0; i < 60; i++) begin
       case (kind)
@@ -120,18 +138,30 @@ module tb_engine;
         7: trip[i] = (i < 4) ? NEVER : 4 * (i / 4 + 1) + (i % 2);
         8: trip[i] = 32;
         9: trip[i] = (i < 15) ? 64 - i : NEVER;
-        default: trip[i] = 59 - i;
+        10: trip[i] = 59 - i;
+        // window edges: high at the lowest tap, low at the highest, and both ends
+        11: trip[i] = (i % 4 == 0) ? window_low(i) + 1 : window_low(i);
+        12: trip[i] = (i % 4 == 0) ? window_high(i) : beyond(window_high(i) + 1);
+        13: case (i % 4)
+          0: trip[i] = window_low(i);
+          1: trip[i] = window_low(i) + 1;
+          2: trip[i] = window_high(i);
+          default: trip[i] = beyond(window_high(i) + 1);
+        endcase
+        default: trip[i] = (i % 4 == 0) ? 4 * (i / 4 + 1) : (window_low(i) < 4 ? 0 : window_low(i) - 4);
       endcase
     end
   endtask
 
-  string directed_names [11] = '{"all at tap 0", "none trips", "all at tap 64", "nominal spread",
+  string directed_names [15] = '{"all at tap 0", "none trips", "all at tap 64", "nominal spread",
                                  "one per threshold", "fourteen trip", "taps 0 to 14",
                                  "group 1 dead", "all at tap 32", "taps 64 down to 50",
-                                 "descending"};
+                                 "descending", "high at the window's lowest tap",
+                                 "low at the window's highest tap", "at both window ends",
+                                 "below the window"};
 
   initial begin
-    for (int k = 0; k < 11; k++) begin
+    for (int k = 0; k < 15; k++) begin
       directed_set(k);
       run_case(directed_names[k], 0.3 + 0.2 * k);
     end

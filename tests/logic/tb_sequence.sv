@@ -8,6 +8,7 @@ module tb_sequence;
   logic        RST_N = 1'b1;
   logic [59:0] Q = '0;
   wire  [64:0] TAP;
+  wire  [15:1] PARK_LO, PARK_HI;
   wire  [59:0] EN;
   wire         CALMODE, CAL_DONE, CAL_ERR;
   wire  [3:0]  D;
@@ -49,8 +50,17 @@ module tb_sequence;
     end
   endtask
 
+  // park lines of every group for a given selected tap
+  task automatic expect_parks(input int selected, input int edge_number);
+    for (int g = 1; g <= 15; g++) begin
+      expect_bit($sformatf("PARK_LO[%0d]", g), PARK_LO[g], selected < window_low(4 * g - 4), edge_number);
+      expect_bit($sformatf("PARK_HI[%0d]", g), PARK_HI[g], selected > window_high(4 * g - 4), edge_number);
+    end
+  endtask
+
   task automatic check_reset_state(input int edge_number);
     expect_bit("TAP at tap 0", TAP === 65'd1, 1'b1, edge_number);
+    expect_parks(0, edge_number);
     expect_bit("EN all ones", EN === {60{1'b1}}, 1'b1, edge_number);
     expect_bit("CALMODE", CALMODE, 1'b1, edge_number);
     expect_bit("CAL_DONE", CAL_DONE, 1'b0, edge_number);
@@ -63,6 +73,7 @@ module tb_sequence;
     int want_tap;
     want_tap = (n < 2) ? 0 : (n - 2 > 64) ? 64 : n - 2;
     expect_bit("TAP index", tap_index(TAP) == want_tap, 1'b1, n);
+    expect_parks(want_tap, n);
     expect_bit("CALMODE", CALMODE, n < 70, n);
     expect_bit("CAL_DONE", CAL_DONE, n >= 70, n);
     expect_bit("CAL_ERR", CAL_ERR, (n >= 70) && expected_err, n);

@@ -13,6 +13,17 @@ CLK ──► inverter clock tree ──► 15 group clocks (gated by EN[k] in e
 adc4_logic: reset synchroniser, calibration engine (TAP, EN, CALMODE, CAL_DONE, CAL_ERR), D = popcount(Q & EN)
 ```
 
+## Building and testing
+
+The project needs the tools of this machine's image: ngspice 45 with its Icarus bridge, xschem, Icarus Verilog, Yosys, Tcl 8.6, Magic, Netgen, KLayout and the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk). It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make test` | the test command: builds the netlists and the logic, then runs the measurement known-answer tests and the logic testbenches (last line `N passed, N failed`) |
+| `bash .ci/run` | CI: installs what is missing, runs `make test`, prints signoff/pending, then `signoff run` on every configuration in signoff/ |
+| `make run` | the whole converter at tt with the logic, one adc bench run |
+| `make crossings` | the delay, input-capacitance and CAL-path benches at the crossing corners, outside CI (results in doc/corners.rst) |
+
 ## Results
 
 All figures are from the schematic netlists (no layout is drawn yet). Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch. The delay, cin, power and adc deck 1 figures come from `signoff run signoff/adc4.toml` in a CI run on a clean clone, which was stopped once those benches had finished. The DNL, INL and missing-code figures come from deck 2 of the adc bench, rerun in its final form on the deck 1 records of that same run, because deck 2 was changed after it (see doc/failures.rst).
