@@ -68,6 +68,81 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Three corners; deck 2 drives only the 15 assigned inputs; faults on the delay bench.
      - Run times are recorded in the README.
 
+Review of the first cut and of the revised calibration path
+-----------------------------------------------------------
+
+The first cut was read again after it ran, and the revised calibration path was reviewed before it was built. A second reading of the plan added one case of its own (the last row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The global CAL line cannot follow the ramp at ss_cold. Sixty-five tap switches and sixty comparators load it with about 450 fF behind switches of up to 48 kΩ, so it sat more than 32 mV off its tap at the decisions and the recorded taps misled the assignment.
+     - fatal
+     - Each code group has its own CAL node behind a window mux of taps 4j−12 to 4j+12, with switch widths graded by level. PARK_LO and PARK_HI hold the window's end switch on while the ramp is outside it.
+     - cal_path bench (group 3's and group 15's windows, every corner and the crossings); the adc bench's ``cal_path_error_mv`` and ``cal_shift_lsb`` rows at every corner and seed.
+   * - 13
+     - A shift common to all thresholds is not harmless: threshold 1 has no group below it, so a 0.5 LSB shift raises the chance of no comparator within 0.35 LSB of it from 7% to 19% at σ = 0.7 LSB.
+     - serious
+     - The mean shift between calibration and conversion trips is held to 0.1 LSB at every corner.
+     - ``cal_shift`` row (adc bench, samples 2, three corners).
+   * - 14
+     - The comparator misses 1.0 ns at ss_cold. Regeneration and the first output buffer take two thirds of the time, and the 48 kΩ input switch slows the kick recovery on top.
+     - serious
+     - Comparator and output path reworked (see doc/failures.rst, "Comparator delay at ss_cold").
+     - ``delay`` row at every corner, and the crossings (doc/corners.rst).
+   * - 15
+     - Input capacitance is 244 fF at ff_hot against 200 fF, and the plan's split cannot explain it.
+     - serious
+     - The cin bench splits the figure before the slice is resized.
+     - ``cin`` row at every corner with its split printed beside it.
+   * - 16
+     - A placed estimate puts the engine's worst path at 8.3 ns at the slow corner, against a 2.5 ns clock.
+     - serious
+     - The engine is to be restructured together with its OpenROAD run.
+     - Not yet. The flow rows are listed in signoff/pending.
+   * - 17
+     - The cell schematics placed every device on a grid joined by labels, so they showed no circuit.
+     - moderate
+     - Each cell is drawn as its topology, and the comparator's schematic is exported for the datasheet (doc/comparator.png).
+     - Read on the rendered schematics; nothing in CI.
+   * - 18
+     - A ±2 LSB window drops a comparator just past it that would have been the closest choice for threshold j±2 in about 8% of instances.
+     - moderate
+     - Windows of ±3 LSB (taps 4j−12 to 4j+12); the engine and the reference rule both apply them.
+     - Engine testbench against the reference rule with windows, including comparators at and past the window ends (tests/logic).
+   * - 19
+     - One drawn group cannot stand for fifteen graded window muxes, and a CAL track through abutting groups would join every CAL node into one.
+     - serious
+     - The drawn group is the same in all fifteen places, the window mux is a schematic cell per group, and the CAL node is a port of the group.
+     - LVS of the drawn group (signoff/code_group.toml); ``cal_path_error_mv`` on the core.
+   * - 20
+     - A limit on the mean shift does not protect threshold 1 from a lag that grows towards REFN.
+     - moderate
+     - Every local CAL node is held to 2.5 mV from its tap just before each decision in its window.
+     - ``cal_path_error`` row (adc bench, samples 2, three corners).
+   * - 21
+     - The input-capacitance budget sums to 186.5 fF while 244 fF was measured, and the windows add tap lines across the VIN bus.
+     - serious
+     - The split is printed by the cin bench, and the tap lines join the bus estimate.
+     - ``cin`` row and its split.
+   * - 22
+     - The adc bench's log scan used ``\b``, which is a backspace in a Tcl regular expression, so it never caught an error line, and every deck 1 carried d_cosim time-reversal messages.
+     - serious
+     - The scan moved into the measurement package with known-answer cases. It parses the co-simulation lag, bounds it and refuses every other error line.
+     - Measurement tests (tests/meas/log_test.tcl); the adc bench prints ``cosim_lag_max_ps`` on every run.
+   * - plan
+     - In calibration all comparators kick the CAL line together while VIN, from 50 Ω, does not sag, so recorded taps are late by a common amount that no row limited. That starves threshold 1.
+     - serious
+     - The same fix and rows as findings 13 and 20, measured with every comparator of the core clocked in deck 1.
+     - ``cal_shift`` and ``cal_path_error`` rows.
+
 Switch on-resistance
 --------------------
 

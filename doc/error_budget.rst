@@ -29,10 +29,10 @@ Most of the DNL is the distance from each threshold to the nearest free comparat
      - 0.03 LSB
      - taps decoupled by a 10 x 10 µm MIM behind about 50 Ω of ladder
      - not measured yet (kick bench not built)
-   * - CAL-line lag, change between adjacent thresholds
-     - 0.03 LSB
-     - at ss_cold the tap switch has 30 kΩ at 0.6 V (switch_op bench), so this is the largest risk
-     - not measured yet (CAL-line bench not built)
+   * - Calibration path: the group's CAL node against its tap, and the mean shift between calibration and conversion trips
+     - 2.5 mV (0.1 LSB) on every node, 0.1 LSB on the mean
+     - cal_path bench, nominal devices: 1.74 mV at ss_cold, 1.69 mV at tt, 0.58 mV at ff_hot (group 3's window, taps 0 to 24, the slowest)
+     - adc bench: ``cal_path_error_mv`` and ``cal_shift_lsb``, rows of the project's own at every corner and seed
    * - Input-path mismatch, VIN against CAL switch
      - 0.01 LSB
      - the two TGs are exact copies
@@ -46,6 +46,8 @@ Most of the DNL is the distance from each threshold to the nearest free comparat
      - moves the sampling instant, not the trip, so it costs SNDR rather than DNL
      - not measured yet (model bench not built)
 
-A lag that is the same at every tap shifts all thresholds together and shows up in the offset figure, not in DNL.
+A shift that is the same at every tap is not harmless, although it leaves the spacing of the thresholds alone. It moves every choice to one side, and threshold 1 (or 15) has no group beyond it to fill the gap. At σ = 0.7 LSB the chance that no comparator lies within 0.35 LSB of threshold 1 rises from 7% to 19% at a 0.5 LSB shift. That is why both the mean shift and every node's error have limits of their own.
+
+The CAL node's error comes from the comparators' kick, not from lag behind the ramp. Each group's window mux has switches of about 3 kΩ at ss_cold (12.7 µm at tap 0 down to 1.1 µm at tap 64), and the error is always positive (the node sits above its tap). At ss_cold the reset of the four comparators lifts the node by about 2.4 mV, and most of that has decayed by the next decision.
 
 The design has no feedback amplifier and no self-biased block. The comparator is a clocked StrongARM, the switches and the clock tree are plain CMOS, and the ladder is passive, so no stability or start-up analysis applies.

@@ -44,3 +44,10 @@ Bare slice inputs in the trip deck
 ----------------------------------
 
 The coarse staircase of the adc bench's deck 2 stopped three of the seven CI runs (tt, ss_cold seed 1, ff_hot seed 1) with "timestep too small" at a slice input. Each assigned input was driven through 50 Ω with nothing but its own switch on the node, so the node's time constant was below a picosecond while the comparator kicked it every cycle. Replacing the ``floor()`` behavioural staircase with PWL sources of 50 ps steps did not cure it on its own. Each input now also carries 150 fF for the rest of the VIN bus, as the delay bench does, so the comparator sees the source impedance it has in deck 1. Two of the seven runs still stopped at ``reltol=1e-3`` at comparator 0's input near 0.6 V, so both passes of deck 2 now run at ``reltol=1e-4``, as the fine pass already did.
+
+Log scan that never fired
+-------------------------
+
+The adc bench scanned each ngspice log for error lines with a pattern written as ``\b(Error|Fatal)``. In a Tcl regular expression ``\b`` is a backspace, not a word boundary, so the scan matched nothing and every run passed it. The logs of the first CI run carried 12 to 48 lines of the form ``Error: time reversal (1.00909e-07->1.009024395e-07) in Icarus Shim VPI!``. They come from d_cosim, which cannot roll Icarus back when ngspice rejects a time step, so the logic runs ahead of the analog time by the rejected step.
+
+Fix: the scan is now ``simulator_log`` in the measurement package, with known-answer cases (a clean log, a log with lags of known size in both orders, an error line at the start of a line, a step that is too small, truncated and garbled reports). It takes the lag from each time-reversal report, and the bench fails when the lag exceeds 50 ps, a tenth of the 0.5 ns at which the logic's outputs leave the co-simulation. Any other error line fails the run. A deck 1 of the first cut at ss_cold (nominal devices) gave 44 time-reversal lines and 34 three-line reports, with a worst lag of 15.7 ps.
