@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := comparator sr_latch input_switch tap_switch tap_switch_park ladder_segment clock_buffer
+CELLS := comparator sr_latch input_switch reference_switch tap_switch tap_switch_park ladder_segment clock_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 # xschem wants $HOME/.xschem, and CI runs with an empty HOME
@@ -41,6 +41,7 @@ build/spice/window_mux.spice: spice/window_mux.tcl
 
 include mk/logic.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 test: all
 	tclsh tests/run.tcl

@@ -26,9 +26,10 @@ C {lab_pin.sym} 80 -190 0 0 {name=l2 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 80 -90 0 0 {name=l3 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 80 10 0 0 {name=l4 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 80 120 0 0 {name=l5 sig_type=std_logic lab=BOT}
-C {sg13g2_pr/rppd.sym} 200 60 0 0 {name=R1 w=10e-6 l=0.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 200 -40 0 0 {name=R2 w=10e-6 l=0.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 200 -140 0 0 {name=R3 w=10e-6 l=0.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 200 -240 0 0 {name=R4 w=10e-6 l=0.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {each 1/4 LSB (about 13.5 ohm), 10 um wide so
-that the kick of four comparators barely moves a tap} -300 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 60 0 0 {name=R1 w=14.8e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -40 0 0 {name=R2 w=14.8e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -140 0 0 {name=R3 w=14.8e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -240 0 0 {name=R4 w=14.8e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {each 1/4 LSB (about 13.5 ohm), 14.8 um wide so
+that the kick of four comparators barely moves a tap,
+0.5 um long because rppd is no shorter in this kit} -300 40 0 0 0.2 0.2 {}

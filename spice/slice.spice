@@ -3,7 +3,7 @@
 .subckt slice VIN REF CAL CLK EN CALMODE Q VDD VSS
 Xsw VIN CAL EN CALMODE inp pd VDD VSS input_switch
 * reference copy, always on, so both gates see the same source impedance and kickback
-Xref REF REF VDD VSS inn pd_ref VDD VSS input_switch
+Xref REF inn VDD VSS reference_switch
 Xcmp CLK pd inp inn outp outn VDD VSS comparator
 Xlat outn outp Q qn VDD VSS sr_latch
 

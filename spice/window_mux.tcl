@@ -21,7 +21,7 @@ set resistance_width {
     0.900 4.05
     1.000 3.05
 }
-set target_kohm 3.0
+set target_kohm 2.0
 set refn 0.6
 set refp 1.0
 
