@@ -12,6 +12,12 @@ Xlad BOT T1 T2 T3 TOP VSS ladder_segment
 * threshold tap decoupling, 10 x 10 um MIM (about 150 fF)
 Xdec TOP VSS cap_cmim w=10e-6 l=10e-6 m=1
 
+* The CAL node gets a MIM as well, since it is shared by the four slices like the threshold tap.
+* It evens out the share of the group's kick that each comparator's two inputs take in
+* calibration. At 7 x 7 um (about 75 fF) behind a 2 kohm window switch its time constant stays
+* near 0.3 ns; the full 10 x 10 um put group 3's node 2.4 mV behind its tap at ss_cold.
+Xcaldec CAL VSS cap_cmim w=7e-6 l=7e-6 m=1
+
 * wire estimates: reference run to four slices, CAL run from the window mux, group clock
 Cref TOP VSS 4f
 Ccal CAL VSS 4f

@@ -274,9 +274,10 @@ dict for {k side} $outside_window {
 puts "comparators_below_window = $below"
 puts "comparators_above_window = [expr {[dict size $outside_window] - $below}]"
 
-# deck 2: a staircase on each assigned slice input, first coarse around the recorded tap, then
-# fine around the coarse trip. The coarse pass spans 1.2 LSB either side, which holds the local
-# CAL node's error and the kick differences between calibration and conversion many times over.
+# deck 2: a staircase of 1 mV steps on each assigned slice input, 0.6 LSB either side of the
+# middle of its recorded tap interval. That holds the local CAL node's error and the kick
+# difference between calibration and conversion several times over, and one pass of 32 cycles
+# costs less than a coarse and a fine pass.
 proc staircase_trips {name starts step steps} {
     global dir root vdd period assigned
     write_trip_deck [file join $dir $name.sp] $root $vdd $period $assigned $starts $step $steps $name
@@ -299,20 +300,12 @@ proc staircase_trips {name starts step steps} {
     return $found
 }
 
-set coarse_step [expr {0.1 * $lsb}]
-set coarse_steps 24
+set step [expr {0.04 * $lsb}]
+set steps 30
 set starts [dict create]
 foreach k $assigned {
     set centre [expr {$refn + ([dict get $trip_tap $k] - 0.5) * $lsb / 4.0}]
-    dict set starts $k [expr {$centre - $coarse_steps / 2 * $coarse_step}]
-}
-set coarse [staircase_trips deck2_coarse $starts $coarse_step $coarse_steps]
-
-set step [expr {0.02 * $lsb}]
-set steps 16
-set starts [dict create]
-foreach k $assigned {
-    dict set starts $k [expr {[dict get $coarse $k] - $steps / 2 * $step}]
+    dict set starts $k [expr {$centre - $steps / 2 * $step}]
 }
 set fine [staircase_trips deck2 $starts $step $steps]
 
