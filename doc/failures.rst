@@ -38,7 +38,7 @@ The waveforms of the first adc run at tt (nominal devices) show the CAL line far
 
 The adc bench then measured what it costs. With nominal devices at tt, every assigned comparator trips in conversion within 0.4 mV of its own group's threshold, but its recorded tap lies 1 to 2.5 taps (6 to 16 mV) lower, and the shift changes from threshold to threshold (all 15 fine trips fall outside their recorded tap intervals). Because the four comparators of a group are identical there, the shift decides the assignment: threshold 4 took a comparator of group 5, the choices moved up one group from there, and thresholds 8 and 9 both took comparators of group 9, so two trips coincide and the converter has a missing code and a DNL of 1 LSB on nominal devices. The function row (codes within one of the ideal quantizer) still passes.
 
-Still open: this is the CAL-line entry of the error budget, and at ss_cold the tap switch has 30 kΩ at 0.6 V. The CAL-line bench (CAL voltage at each decision less its tap, at tt and ss_cold) is the next step, together with a stiffer CAL path or a calibration-only kickback barrier.
+Fix: the global CAL line is gone. Each code group has its own CAL node behind a window mux of the taps 4j−12 to 4j+12, with switch widths graded by level and the window's end switches held on by PARK_LO and PARK_HI while the ramp is outside it. The cal_path bench (group 3's window, taps 0 to 24, nominal devices) put the node 1.7 mV off its tap at ss_cold with 3 kΩ switches, and the first adc run of the new path at tt (nominal devices) put the worst node 3.1 mV off (group 8 at tap 44). The error grows towards the middle of the ladder, so the switches were made 2 kΩ at ss_cold, which took group 3's figure from 1.7 to 1.1 mV at tt. The recorded taps of that run were still about one tap (group 15 two taps) above the conversion trips, which points at the kick of the four slices on their shared CAL node during the decision, so the node also got a 7 x 7 µm MIM (see "Calibration trips late").
 
 Bare slice inputs in the trip deck
 ----------------------------------
@@ -51,3 +51,36 @@ Log scan that never fired
 The adc bench scanned each ngspice log for error lines with a pattern written as ``\b(Error|Fatal)``. In a Tcl regular expression ``\b`` is a backspace, not a word boundary, so the scan matched nothing and every run passed it. The logs of the first CI run carried 12 to 48 lines of the form ``Error: time reversal (1.00909e-07->1.009024395e-07) in Icarus Shim VPI!``. They come from d_cosim, which cannot roll Icarus back when ngspice rejects a time step, so the logic runs ahead of the analog time by the rejected step.
 
 Fix: the scan is now ``simulator_log`` in the measurement package, with known-answer cases (a clean log, a log with lags of known size in both orders, an error line at the start of a line, a step that is too small, truncated and garbled reports). It takes the lag from each time-reversal report, and the bench fails when the lag exceeds 50 ps, a tenth of the 0.5 ns at which the logic's outputs leave the co-simulation. Any other error line fails the run. A deck 1 of the first cut at ss_cold (nominal devices) gave 44 time-reversal lines and 34 three-line reports, with a worst lag of 15.7 ps.
+
+Calibration trips late
+----------------------
+
+The first adc run with the group CAL nodes (tt, nominal devices, 3 kΩ window switches) recorded every comparator about one tap (6.25 mV) above the point where it trips in conversion, and group 15 two taps above. The CAL nodes sat only 1 to 3 mV above their taps just before the decisions, so the error arises during the decision itself. In calibration the four slices of a group kick their shared CAL node, which has about 60 fF behind a 2 to 3 kΩ switch, while their reference inputs share the threshold tap with its 150 fF MIM. The input side therefore dips further than the reference side while the pair integrates, and the comparator needs a higher tap to trip. In conversion the input comes from the VIN bus and the 50 Ω source, which does not dip.
+
+Fix: a 7 x 7 µm MIM (about 75 fF) on each CAL node. A 10 x 10 µm one matched the threshold tap but slowed the node, and the cal_path bench put group 3's node 2.4 mV behind its tap at ss_cold, so the smaller one was taken. The ``cal_shift`` row measures what is left.
+
+Deck 1 outgrew its time
+-----------------------
+
+The window muxes added 1,264 transistors to the 4,834 of the core. A deck 1 at tt (nominal devices, other simulations sharing the machine) then took 3,962 s of analysis, where the first cut had taken about 1,800 s in CI, and the whole adc run hit the bench's 100-minute limit in deck 2. A 25 ns profile of both cores gave 446 s against 328 s with the same number of time points (1,808 and 1,763), so the cost follows the device count. Two changes gave time back. The reference copy of the input switch is now its on TG and the off devices that mirror the input side's junctions (5 transistors instead of 21, 960 fewer in the core). Deck 2 is one staircase of 1 mV steps over ±0.6 LSB around the recorded tap (32 cycles) instead of a coarse and a fine pass (44 cycles). The adc bench may now take 110 minutes.
+
+Still open: sharing one select inverter for each tap line among the seven windows that use it would remove about 570 more transistors.
+
+Ladder resistor shorter than the kit allows
+-------------------------------------------
+
+The ladder segment used rppd resistors 0.25 µm long and 10 µm wide. Drawing the code group showed that the kit's rppd is at least 0.5 µm long (Rppd.e), and Magic's generator refuses anything shorter, so the schematic could never match a layout. The resistors are now 14.8 x 0.5 µm, which gives the same 13.5 Ω a quarter LSB in an .op at tt.
+
+Drawing the code group in Magic
+-------------------------------
+
+layout/code_group.tcl draws the group with Magic's IHP technology. Several of its steps work round the tools:
+
+- Magic writes no EXTBlock layer over rppd, so the script sets it with ``property MASKHINTS_EXTBLOCK``. The values must carry ``um``, because bare numbers are scaled wrongly.
+- Magic's MOS generators add Metal2 stubs that break M2.d, so the transistors are drawn directly.
+- Contacts are painted last, because a later diffusion or metal paint erases them.
+- ``load`` reads a stale .mag and paints over it, so make runs Magic in an empty folder.
+- The cap generator refuses MIMs under 2 µm, so small MIMs are drawn by hand with a TopMetal1 pad at least 1.64 µm wide (TM1.a) and Via4 kept 0.81 µm from any MIM.
+- ``plot pnm`` without a display draws only contacts, so the picture is rendered by KLayout.
+
+The group was drawn for a candidate slice (a comparator without output buffers, with a 6 µm pair and kick-cancelling MIMs, and a switch cell that holds both the input and reference switches). On that candidate's netlist it passed the kit's DRC, matched in LVS and gave 0.90 ns at ss_cold, 0.47 ns at tt and 0.28 ns at ff_hot in the delay bench on the extracted group, with a systematic offset of −5.6 mV at ss_cold against −0.4 mV on the schematic. With a 2 µm pair the extracted delay at ss_cold was 1.58 ns, because about 3 fF of fixed wiring on each regeneration node dominates small devices. The candidate slice did not reach the repository in this round (its input capacitance was not settled), so the drawn group does not match the committed slice and its configuration, layout/code_group.toml, is not run in CI yet.
