@@ -39,7 +39,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as="'width*0.34e-6'" ad="'width*0.34e-6'" ps="'2*width+0.68e-6'" pd="'2*width+0.68e-6'"}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=VDD}
 T {TG, both devices 'width' wide. The width is graded by the
-tap's level for about 3 kohm at ss, 1.08 V, 0 C. Every extra
+tap's level for about 2 kohm at ss, 1.08 V, 0 C. Every extra
 um adds 1.65 fF of off load on CAL.} 40 110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=M3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -52,4 +52,4 @@ as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 520 90 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 60 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {select inverter, sized for the widest
-TG (12.7 um at tap 0)} 440 110 0 0 0.15 0.15 {}
+TG (19 um at tap 0)} 440 110 0 0 0.15 0.15 {}

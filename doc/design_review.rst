@@ -95,13 +95,13 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 14
      - The comparator misses 1.0 ns at ss_cold. Regeneration and the first output buffer take two thirds of the time, and the 48 kΩ input switch slows the kick recovery on top.
      - serious
-     - Comparator and output path reworked (see doc/failures.rst, "Comparator delay at ss_cold").
-     - ``delay`` row at every corner, and the crossings (doc/corners.rst).
+     - Comparator and output path to be reworked. A candidate (no output buffers, a 6 µm pair, kick-cancelling MIMs) gave 0.90 ns at ss_cold on its extracted layout but did not land (doc/failures.rst, "Drawing the code group in Magic").
+     - ``delay`` row at every corner; it still fails at ss_cold and is listed in signoff/pending.
    * - 15
      - Input capacitance is 244 fF at ff_hot against 200 fF, and the plan's split cannot explain it.
      - serious
-     - The cin bench splits the figure before the slice is resized.
-     - ``cin`` row at every corner with its split printed beside it.
+     - The figure is to be split (bus, active slice, idle slice, clocked charge) before the slice is resized.
+     - ``cin`` row at every corner; it still fails at ff_hot and is listed in signoff/pending. The split is not in the committed bench yet.
    * - 16
      - A placed estimate puts the engine's worst path at 8.3 ns at the slow corner, against a 2.5 ns clock.
      - serious
@@ -110,8 +110,8 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 17
      - The cell schematics placed every device on a grid joined by labels, so they showed no circuit.
      - moderate
-     - Each cell is drawn as its topology, and the comparator's schematic is exported for the datasheet (doc/comparator.png).
-     - Read on the rendered schematics; nothing in CI.
+     - Each cell is drawn as its topology. tap_switch, tap_switch_park, reference_switch and ladder_segment are, and tap_switch, tap_switch_park and ladder_segment were rendered and read. comparator, input_switch, sr_latch and clock_buffer are not redrawn yet, and the comparator's picture for the datasheet is not made yet.
+     - Rendered schematics, read by eye; nothing in CI.
    * - 18
      - A ±2 LSB window drops a comparator just past it that would have been the closest choice for threshold j±2 in about 8% of instances.
      - moderate
@@ -130,8 +130,8 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 21
      - The input-capacitance budget sums to 186.5 fF while 244 fF was measured, and the windows add tap lines across the VIN bus.
      - serious
-     - The split is printed by the cin bench, and the tap lines join the bus estimate.
-     - ``cin`` row and its split.
+     - The tap lines join the bus estimate (35 to 45 fF). The split is not in the committed bench yet.
+     - ``cin`` row, listed in signoff/pending.
    * - 22
      - The adc bench's log scan used ``\b``, which is a backspace in a Tcl regular expression, so it never caught an error line, and every deck 1 carried d_cosim time-reversal messages.
      - serious

@@ -31,7 +31,7 @@ Most of the DNL is the distance from each threshold to the nearest free comparat
      - not measured yet (kick bench not built)
    * - Calibration path: the group's CAL node against its tap, and the mean shift between calibration and conversion trips
      - 2.5 mV (0.1 LSB) on every node, 0.1 LSB on the mean
-     - cal_path bench, nominal devices: 1.74 mV at ss_cold, 1.69 mV at tt, 0.58 mV at ff_hot (group 3's window, taps 0 to 24, the slowest)
+     - cal_path bench, nominal devices, group 3's window (taps 0 to 24): 1.74 mV at ss_cold and 1.69 mV at tt with 3 kΩ switches, 1.62 mV and 1.07 mV with 2 kΩ switches, both without the CAL node's MIM
      - adc bench: ``cal_path_error_mv`` and ``cal_shift_lsb``, rows of the project's own at every corner and seed
    * - Input-path mismatch, VIN against CAL switch
      - 0.01 LSB
@@ -48,6 +48,6 @@ Most of the DNL is the distance from each threshold to the nearest free comparat
 
 A shift that is the same at every tap is not harmless, although it leaves the spacing of the thresholds alone. It moves every choice to one side, and threshold 1 (or 15) has no group beyond it to fill the gap. At σ = 0.7 LSB the chance that no comparator lies within 0.35 LSB of threshold 1 rises from 7% to 19% at a 0.5 LSB shift. That is why both the mean shift and every node's error have limits of their own.
 
-The CAL node's error comes from the comparators' kick, not from lag behind the ramp. Each group's window mux has switches of about 3 kΩ at ss_cold (12.7 µm at tap 0 down to 1.1 µm at tap 64), and the error is always positive (the node sits above its tap). At ss_cold the reset of the four comparators lifts the node by about 2.4 mV, and most of that has decayed by the next decision.
+With 3 kΩ switches the CAL node's error came from the comparators' kick, not from lag behind the ramp: it was always positive (the node above its tap), because the reset of the four comparators lifts the node by about 2.4 mV at ss_cold and not all of it decays by the next decision. The switches are now sized for 2 kΩ at ss_cold (19 µm at tap 0 down to about 1 µm at tap 64), and each CAL node has a 7 x 7 µm MIM against the kick during the decision (doc/failures.rst, "Calibration trips late").
 
 The design has no feedback amplifier and no self-biased block. The comparator is a clocked StrongARM, the switches and the clock tree are plain CMOS, and the ladder is passive, so no stability or start-up analysis applies.
