@@ -29,19 +29,27 @@ set latency 3
 
 # run one deck; any simulator error fails it, and the co-simulation lag is bounded
 set cosim_lag_bound_ps 50.0
+# The two streams go to separate files: written to one, d_cosim's three-line reports on stderr
+# and the Icarus shim's lines on stdout interleaved in the middle of a line.
 proc run_deck {dir name} {
     set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1} message]} {
-        error "ngspice failed on $name: $message (see $log)"
+    set errors [file join $dir $name.err]
+    if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2> $errors} message]} {
+        error "ngspice failed on $name: $message (see $log and $errors)"
     }
-    if {[catch {::adc4meas::simulator_log [read_text $log]} message]} {
-        error "ngspice log of $name: $message (see $log)"
+    set count 0
+    set lag 0.0
+    foreach path [list $log $errors] {
+        if {[catch {::adc4meas::simulator_log [read_text $path]} scan]} {
+            error "ngspice log of $name: $scan (see $path)"
+        }
+        incr count [dict get $scan cosim_reports]
+        set lag [expr {max($lag, [dict get $scan cosim_lag_max_ps])}]
     }
-    set lag [dict get $message cosim_lag_max_ps]
     if {$lag > $::cosim_lag_bound_ps} {
-        error "the logic ran $lag ps ahead of the analog time in $name, more than $::cosim_lag_bound_ps ps (see $log)"
+        error "the logic ran $lag ps ahead of the analog time in $name, more than $::cosim_lag_bound_ps ps (see $log and $errors)"
     }
-    return $message
+    return [dict create cosim_reports $count cosim_lag_max_ps $lag]
 }
 
 proc read_text {path} {
