@@ -84,3 +84,10 @@ layout/code_group.tcl draws the group with Magic's IHP technology. Several of it
 - ``plot pnm`` without a display draws only contacts, so the picture is rendered by KLayout.
 
 The group was drawn for a candidate slice (a comparator without output buffers, with a 6 µm pair and kick-cancelling MIMs, and a switch cell that holds both the input and reference switches). On that candidate's netlist it passed the kit's DRC, matched in LVS and gave 0.90 ns at ss_cold, 0.47 ns at tt and 0.28 ns at ff_hot in the delay bench on the extracted group, with a systematic offset of −5.6 mV at ss_cold against −0.4 mV on the schematic. With a 2 µm pair the extracted delay at ss_cold was 1.58 ns, because about 3 fF of fixed wiring on each regeneration node dominates small devices. The candidate slice did not reach the repository in this round (its input capacitance was not settled), so the drawn group does not match the committed slice and its configuration, layout/code_group.toml, is not run in CI yet.
+
+Co-simulation reports split mid-line
+------------------------------------
+
+In the whole CI run of the new calibration path, two of the seven adc runs (tt seed 1, ss_cold seed 2) stopped after deck 1 on "a co-simulation report without its XSPICE and Cosim times". ngspice's stdout and stderr were written to one file, and a d_cosim report on one stream was cut in the middle of a line by the Icarus shim's time-reversal lines on the other. The log scan rightly refused the garbled report.
+
+Fix: the adc bench writes the two streams to separate files (NAME.log and NAME.err) and scans both. Deck 1 of both runs had completed, and its records, read with the bench's own code, gave 0 code errors at tt seed 1 and 1 at ss_cold seed 2, 70 calibration cycles in both, and CAL-node errors of 2.6 and 4.2 mV.
