@@ -34,14 +34,14 @@ All figures are from schematic netlists: the code group is drawn (layout/), but 
 | Code errors, 16 conversions of a 47 MHz sine | 0 | 0 (nominal) | | | adc deck 1 | met |
 | Code errors, with mismatch | 0 | 0, 0 | 0, 1 | 0, 0 | adc, seeds 1 and 2 | open (ss_cold seed 2) |
 | Calibration cycles from reset release to CAL_DONE | 72 | 70, 70 | 70, 70 | 70, 70 | adc, seeds 1 and 2 | met |
-| Worst \|DNL\| after calibration | 0.7 LSB | deck 2 not run, deck 2 not run | 0.41, deck 2 not run | 0.49, 0.58 | adc, seeds 1 and 2 | met where measured |
-| Missing codes after calibration | 0 | deck 2 not run, deck 2 not run | 0, deck 2 not run | 0, 0 | adc, seeds 1 and 2 | met where measured |
-| Worst \|INL\| after calibration | 0.75 LSB | deck 2 not run, deck 2 not run | 0.2299, deck 2 not run | 0.3455, 0.4312 | adc, seeds 1 and 2 | met where measured |
-| Mean calibration shift (own row) | ±0.1 LSB | deck 2 not run, deck 2 not run | 0.03333, deck 2 not run | -0.01467, 0.03867 | adc, seeds 1 and 2 | met where measured |
+| Worst \|DNL\| after calibration | 0.7 LSB | deck 2 not run, 0.45 | 0.41, deck 2 not run | 0.49, 0.58 | adc, seeds 1 and 2 | met where measured |
+| Missing codes after calibration | 0 | deck 2 not run, 0 | 0, deck 2 not run | 0, 0 | adc, seeds 1 and 2 | met where measured |
+| Worst \|INL\| after calibration | 0.75 LSB | deck 2 not run, 0.3646 | 0.2299, deck 2 not run | 0.3455, 0.4312 | adc, seeds 1 and 2 | met where measured |
+| Mean calibration shift (own row) | ±0.1 LSB | deck 2 not run, 0.012 | 0.03333, deck 2 not run | -0.01467, 0.03867 | adc, seeds 1 and 2 | met where measured |
 | CAL node error before a decision (own row) | 2.5 mV | 2.604, 2.465 | 4.367, 4.165 | 1.998, 1.951 | adc, seeds 1 and 2 | open |
-| \|DNL\| before calibration, first comparator of each group (not judged) |  | deck 2 not run, deck 2 not run | 2, deck 2 not run | 1.25, 1 | adc, seeds 1 and 2 | printed |
-| Offset before calibration (not judged) |  | deck 2 not run, deck 2 not run | -0.625, deck 2 not run | -1.125, 0.375 | adc, seeds 1 and 2 | printed |
-| Offset after calibration (not judged) |  | deck 2 not run, deck 2 not run | 0.145, deck 2 not run | 0.315, 0.265 | adc, seeds 1 and 2 | printed |
+| \|DNL\| before calibration, first comparator of each group (not judged) |  | deck 2 not run, 1 | 2, deck 2 not run | 1.25, 1 | adc, seeds 1 and 2 | printed |
+| Offset before calibration (not judged) |  | deck 2 not run, 0.375 | -0.625, deck 2 not run | -1.125, 0.375 | adc, seeds 1 and 2 | printed |
+| Offset after calibration (not judged) |  | deck 2 not run, 0.385 | 0.145, deck 2 not run | 0.315, 0.265 | adc, seeds 1 and 2 | printed |
 | Offset σ from recorded taps (not judged) |  | 0.7652, 0.8371 | 0.7625, 0.8001 | 0.8143, 0.9518 | adc, seeds 1 and 2 | printed |
 | Worst co-simulation lag (bounded at 50 ps) |  | not parsed, 14.13 | 12.58, not parsed | 30.22, 36.73 | adc, seeds 1 and 2 | printed |
 | Comparator delay at 5 mV, 0.6 V end | 1.0 ns | 0.670 ns | no decision inside the clock-high phase | 0.420 ns | delay, nominal | open |
