@@ -11,14 +11,16 @@
 .param tper = 2.5n
 
 * the instance first, so that a seed draws the same devices as in the adc bench
+* one comparator per threshold, and TAP and PARK as the engine leaves them after its ramp:
+* TAP64 high, groups 1 to 12 parked above their windows, groups 13 to 15 on tap 64
 Xadc vsupply 0 vin refp refn clk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vsupply vsupply vsupply vsupply vsupply vsupply vsupply vsupply vsupply vsupply vsupply vsupply
-+ 0 0 0 vsupply vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0
-+ 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0
-+ 0 0 vsupply 0 0 0 vsupply 0 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17
-+ q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41
-+ q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 clkl adc4_analog
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vsupply 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 vsupply vsupply vsupply vsupply vsupply vsupply vsupply vsupply vsupply vsupply vsupply vsupply
++ 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply
++ 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply 0 0 0 vsupply
++ 0 0 0 vsupply 0 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
++ q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44
++ q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 clkl adc4_analog
 
 * conversion datapath of the logic, synthesised to the kit's cells, on the same supply
 Xenc clkl vsupply q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22
@@ -32,7 +34,7 @@ Cd1 d1 0 5f
 Cd2 d2 0 5f
 Cd3 d3 0 5f
 
-* fixed one-per-threshold mask and the select lines as the engine leaves them
+* supplies and clock
 Vdd vsupply 0 {vdd}
 Vrefp refp 0 {vrefp}
 Vrefn refn 0 {vrefn}
@@ -46,14 +48,14 @@ Rin vin_src vin 50
 .option method=gear klu
 .control
 set num_threads=1
-tran 0.25n 90n
-* 32 conversions, edge to edge, after four cycles of start-up
+tran 0.25n 52.5n
+* 17 conversions, edge to edge, after four cycles of start-up: two periods of the sine
 let delivered_vdd = -v(vsupply)*i(vdd)
 let delivered_refp = -v(refp)*i(vrefp)
 let delivered_refn = -v(refn)*i(vrefn)
-meas tran p_vdd avg delivered_vdd from=10n to=90n
-meas tran p_refp avg delivered_refp from=10n to=90n
-meas tran p_refn avg delivered_refn from=10n to=90n
+meas tran p_vdd avg delivered_vdd from=10n to=52.5n
+meas tran p_refp avg delivered_refp from=10n to=52.5n
+meas tran p_refn avg delivered_refn from=10n to=52.5n
 let power_mw = (p_vdd + p_refp + p_refn)*1e3
 let power_vdd_mw = p_vdd*1e3
 let power_ladder_mw = (p_refp + p_refn)*1e3
