@@ -27,26 +27,26 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 
 ## Results
 
-All figures are from schematic netlists: the code group is drawn (layout/), but for a candidate slice that is not the committed one, so no bench simulates an extracted netlist yet. Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch. Every figure below comes from one whole `bash .ci/run` on a clean clone of the commit "Code group: a 7 x 7 um MIM on the CAL node; adc bench: one 1 mV staircase pass in deck 2, and 110 minutes for a run". In that run the adc runs at tt seed 1 and ss_cold seed 2 stopped after deck 1 on a log line split between ngspice's two output streams (doc/failures.rst). Their deck-1 figures were read from their deck-1 records with the bench's own code, and their deck 2 did not run.
+All figures are from schematic netlists: the code group is drawn (layout/), but for a candidate slice that is not the committed one, so no bench simulates an extracted netlist yet. Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch. Every figure below comes from one whole `bash .ci/run` on a clean clone of the commit "Code group: a 7 x 7 um MIM on the CAL node; adc bench: one 1 mV staircase pass in deck 2, and 110 minutes for a run". The adc runs at tt seed 1 and ss_cold seed 2, which had stopped after deck 1 in that run on a log line split between ngspice's two output streams (doc/failures.rst), and the power figure, come from the whole `bash .ci/run` of the next commit, "power bench: TAP and PARK as the engine leaves them", whose other figures are the same.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, devices | Status |
 |---|---|---|---|---|---|---|
 | Code errors, 16 conversions of a 47 MHz sine | 0 | 0 (nominal) | | | adc deck 1 | met |
 | Code errors, with mismatch | 0 | 0, 0 | 0, 1 | 0, 0 | adc, seeds 1 and 2 | open (ss_cold seed 2) |
 | Calibration cycles from reset release to CAL_DONE | 72 | 70, 70 | 70, 70 | 70, 70 | adc, seeds 1 and 2 | met |
-| Worst \|DNL\| after calibration | 0.7 LSB | deck 2 not run, 0.45 | 0.41, deck 2 not run | 0.49, 0.58 | adc, seeds 1 and 2 | met where measured |
-| Missing codes after calibration | 0 | deck 2 not run, 0 | 0, deck 2 not run | 0, 0 | adc, seeds 1 and 2 | met where measured |
-| Worst \|INL\| after calibration | 0.75 LSB | deck 2 not run, 0.3646 | 0.2299, deck 2 not run | 0.3455, 0.4312 | adc, seeds 1 and 2 | met where measured |
-| Mean calibration shift (own row) | ±0.1 LSB | deck 2 not run, 0.012 | 0.03333, deck 2 not run | -0.01467, 0.03867 | adc, seeds 1 and 2 | met where measured |
+| Worst \|DNL\| after calibration | 0.7 LSB | 0.44, 0.45 | 0.41, 0.62 | 0.49, 0.58 | adc, seeds 1 and 2 | met |
+| Missing codes after calibration | 0 | 0, 0 | 0, 0 | 0, 0 | adc, seeds 1 and 2 | met |
+| Worst \|INL\| after calibration | 0.75 LSB | 0.2789, 0.3646 | 0.2299, 0.4973 | 0.3455, 0.4312 | adc, seeds 1 and 2 | met |
+| Mean calibration shift (own row) | ±0.1 LSB | 0.01733, 0.012 | 0.03333, 0.004 | -0.01467, 0.03867 | adc, seeds 1 and 2 | met |
 | CAL node error before a decision (own row) | 2.5 mV | 2.604, 2.465 | 4.367, 4.165 | 1.998, 1.951 | adc, seeds 1 and 2 | open |
-| \|DNL\| before calibration, first comparator of each group (not judged) |  | deck 2 not run, 1 | 2, deck 2 not run | 1.25, 1 | adc, seeds 1 and 2 | printed |
-| Offset before calibration (not judged) |  | deck 2 not run, 0.375 | -0.625, deck 2 not run | -1.125, 0.375 | adc, seeds 1 and 2 | printed |
-| Offset after calibration (not judged) |  | deck 2 not run, 0.385 | 0.145, deck 2 not run | 0.315, 0.265 | adc, seeds 1 and 2 | printed |
+| \|DNL\| before calibration, first comparator of each group (not judged) |  | 1.75, 1 | 2, 0.75 | 1.25, 1 | adc, seeds 1 and 2 | printed |
+| Offset before calibration (not judged) |  | -0.875, 0.375 | -0.625, 0.125 | -1.125, 0.375 | adc, seeds 1 and 2 | printed |
+| Offset after calibration (not judged) |  | 0.355, 0.385 | 0.145, 0.185 | 0.315, 0.265 | adc, seeds 1 and 2 | printed |
 | Offset σ from recorded taps (not judged) |  | 0.7652, 0.8371 | 0.7625, 0.8001 | 0.8143, 0.9518 | adc, seeds 1 and 2 | printed |
-| Worst co-simulation lag (bounded at 50 ps) |  | not parsed, 14.13 | 12.58, not parsed | 30.22, 36.73 | adc, seeds 1 and 2 | printed |
+| Worst co-simulation lag (bounded at 50 ps) |  | 17.2, 14.13 | 12.58, 13.44 | 30.22, 36.73 | adc, seeds 1 and 2 | printed |
 | Comparator delay at 5 mV, 0.6 V end | 1.0 ns | 0.670 ns | no decision inside the clock-high phase | 0.420 ns | delay, nominal | open |
 | Input capacitance (worse of 0.6 and 1.0 V) | 200 fF | 177 fF | 158 fF | 254 fF | cin, nominal | open |
-| Analog plus encoder power at 400 MS/s | 4 mW | 2.39 mW | | | power, nominal | met |
+| Analog plus encoder power at 400 MS/s | 4 mW | 2.28 mW | | | power, nominal | met |
 | SNDR at 47 MHz, on the model | 22 dB | | | | model not built | open |
 
-Run times (CPU time of one run, all eight cores busy, from the process list of that CI run): adc about 70 minutes for deck 1 and about 25 for deck 2, delay about 2 minutes, cin about 10 minutes, power about 12 minutes. The core has 5,138 transistors (4,834 in the first cut, 6,098 with the window muxes before the reference copy was slimmed). Deck 1 is the longest part of the adc run, and nearly all of its time is device evaluation.
+Run times (CPU time of one run, all eight cores busy, from the process list of that CI run): adc about 70 minutes for deck 1 and about 25 for deck 2, delay about 2 minutes, cin about 10 minutes, power about 17 minutes (17 conversions; the earlier 32-conversion run had stopped at 14.7 ns on a time step too small, because TAP64 and several PARK lines were tied wrong and left CAL nodes floating). The core has 5,138 transistors (4,834 in the first cut, 6,098 with the window muxes before the reference copy was slimmed). Deck 1 is the longest part of the adc run, and nearly all of its time is device evaluation.
