@@ -91,3 +91,10 @@ Co-simulation reports split mid-line
 In the whole CI run of the new calibration path, two of the seven adc runs (tt seed 1, ss_cold seed 2) stopped after deck 1 on "a co-simulation report without its XSPICE and Cosim times". ngspice's stdout and stderr were written to one file, and a d_cosim report on one stream was cut in the middle of a line by the Icarus shim's time-reversal lines on the other. The log scan rightly refused the garbled report.
 
 Fix: the adc bench writes the two streams to separate files (NAME.log and NAME.err) and scans both. Deck 1 of both runs had completed, and its records, read with the bench's own code, gave 0 code errors at tt seed 1 and 1 at ss_cold seed 2, 70 calibration cycles in both, and CAL-node errors of 2.6 and 4.2 mV.
+
+Power bench stopped at 14.7 ns
+------------------------------
+
+In every run the power bench stopped at 14.7 ns with "Timestep too small" at the core's clock node. Its partial average (2.39 mW) had been read as the result. The bench's adc4_analog instance tied TAP64 low and had its PARK lines shifted by one, so the CAL nodes of groups 12 to 14 floated and group 15's window had both ends on.
+
+Fix: TAP and PARK are tied as the engine leaves them after its ramp (TAP64 high, PARK_HI1 to PARK_HI12 high), and the run covers 17 conversions, two periods of the sine. It now gives 2.28 mW at tt. The cin bench still ties every TAP and PARK line low, so its CAL nodes float too. The crossing run of cin at ff_hot_low stopped on a time step too small at the input node, and it has not been checked whether the two are linked.
