@@ -1,4 +1,4 @@
-* adc4 calibration path: the window muxes of groups 3 and 15 following the tap ramp
+* adc4 calibration path: the window muxes of groups 3, 13 and 15 following the tap ramp
 .include $ROOT/spice/slice.spice
 .include $ROOT/spice/code_group.spice
 .include $ROOT/spice/end_cells.spice
@@ -9,9 +9,11 @@
 * select change at the clock source, so that it reaches the switches 0.5 ns after the slice clock
 .param tsel = 0.52n
 
-* groups 3 and 15 whole, calibrating: every slice enabled on its group's CAL node
+* groups 3, 13 and 15 whole, calibrating: every slice enabled on its group's CAL node
 Xg3 vdd 0 vin vin vin vin cal3 ck3 vdd vdd vdd vdd vdd q3_0 q3_1 q3_2 q3_3 lad8 lad9 lad10 lad11
 + lad12 code_group
+Xg13 vdd 0 vin vin vin vin cal13 ck13 vdd vdd vdd vdd vdd q13_0 q13_1 q13_2 q13_3 lad48 lad49
++ lad50 lad51 lad52 code_group
 Xg15 vdd 0 vin vin vin vin cal15 ck15 vdd vdd vdd vdd vdd q15_0 q15_1 q15_2 q15_3 lad56 lad57
 + lad58 lad59 lad60 code_group
 
@@ -38,16 +40,18 @@ Xl11 lad40 lad41 lad42 lad43 lad44 0 ladder_segment
 Xc11 lad44 0 cap_cmim w=10e-6 l=10e-6 m=1
 Xl12 lad44 lad45 lad46 lad47 lad48 0 ladder_segment
 Xc12 lad48 0 cap_cmim w=10e-6 l=10e-6 m=1
-Xl13 lad48 lad49 lad50 lad51 lad52 0 ladder_segment
-Xc13 lad52 0 cap_cmim w=10e-6 l=10e-6 m=1
 Xl14 lad52 lad53 lad54 lad55 lad56 0 ladder_segment
 Xc14 lad56 0 cap_cmim w=10e-6 l=10e-6 m=1
 Xtop 0 lad60 lad61 lad62 lad63 lad64 end_top
 
-* window muxes of groups 3 (taps 0 to 24) and 15 (taps 48 to 64)
+* window muxes of groups 3 (taps 0 to 24), 13 (taps 40 to 64) and 15 (taps 48 to 64)
 Xw3 vdd 0 cal3 0 park_hi3 lad0 lad1 lad2 lad3 lad4 lad5 lad6 lad7 lad8 lad9 lad10 lad11 lad12
 + lad13 lad14 lad15 lad16 lad17 lad18 lad19 lad20 lad21 lad22 lad23 lad24 s0 s1 s2 s3 s4 s5 s6 s7
 + s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 window_mux_3
+Xw13 vdd 0 cal13 park_lo13 0 lad40 lad41 lad42 lad43 lad44 lad45 lad46 lad47 lad48 lad49 lad50
++ lad51 lad52 lad53 lad54 lad55 lad56 lad57 lad58 lad59 lad60 lad61 lad62 lad63 lad64 s40 s41 s42
++ s43 s44 s45 s46 s47 s48 s49 s50 s51 s52 s53 s54 s55 s56 s57 s58 s59 s60 s61 s62 s63 s64
++ window_mux_13
 Xw15 vdd 0 cal15 park_lo15 0 lad48 lad49 lad50 lad51 lad52 lad53 lad54 lad55 lad56 lad57 lad58
 + lad59 lad60 lad61 lad62 lad63 lad64 s48 s49 s50 s51 s52 s53 s54 s55 s56 s57 s58 s59 s60 s61 s62
 + s63 s64 window_mux_15
@@ -64,6 +68,10 @@ Cq3_0 q3_0 0 2f
 Cq3_1 q3_1 0 2f
 Cq3_2 q3_2 0 2f
 Cq3_3 q3_3 0 2f
+Cq13_0 q13_0 0 2f
+Cq13_1 q13_1 0 2f
+Cq13_2 q13_2 0 2f
+Cq13_3 q13_3 0 2f
 Cq15_0 q15_0 0 2f
 Cq15_1 q15_1 0 2f
 Cq15_2 q15_2 0 2f
@@ -74,11 +82,12 @@ Vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {tper/2 - 50p} {tper})
 Rclk clk_src clk 50
 Xb1 clk ckb vdd 0 clock_buffer
 Xb3 ckb ck3 vdd 0 clock_buffer
+Xb13 ckb ck13 vdd 0 clock_buffer
 Xb15 ckb ck15 vdd 0 clock_buffer
 
-* One-hot tap ramp as the engine drives it: tap k is selected tsel after edge k + 2 and decided
-* on at edge k + 3. Taps 28 to 45 reach neither window, so the ramp skips them and runs tap
-* 46 from edge 30. Each select comes from a kit buffer, as from the logic's output register.
+* One-hot tap ramp as the engine drives it: tap k is selected tsel after the edge before its
+* decision. Taps 25 to 39 reach none of the three windows, so the ramp runs tap 40 right after
+* tap 24. Each select comes from a kit buffer, as from the logic's output register.
 Vs0 s0_src 0 pulse({vdd} 0 {3*tper + tsel - 50p} 100p 100p 1 2)
 Rs0 s0_src s0_in 200
 Xs0 s0 s0_in vdd 0 sg13g2_buf_4
@@ -154,75 +163,102 @@ Xs23 s23 s23_in vdd 0 sg13g2_buf_4
 Vs24 s24_src 0 pulse(0 {vdd} {26*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs24 s24_src s24_in 200
 Xs24 s24 s24_in vdd 0 sg13g2_buf_4
-Vs48 s48_src 0 pulse(0 {vdd} {32*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs40 s40_src 0 pulse(0 {vdd} {27*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Rs40 s40_src s40_in 200
+Xs40 s40 s40_in vdd 0 sg13g2_buf_4
+Vs41 s41_src 0 pulse(0 {vdd} {28*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Rs41 s41_src s41_in 200
+Xs41 s41 s41_in vdd 0 sg13g2_buf_4
+Vs42 s42_src 0 pulse(0 {vdd} {29*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Rs42 s42_src s42_in 200
+Xs42 s42 s42_in vdd 0 sg13g2_buf_4
+Vs43 s43_src 0 pulse(0 {vdd} {30*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Rs43 s43_src s43_in 200
+Xs43 s43 s43_in vdd 0 sg13g2_buf_4
+Vs44 s44_src 0 pulse(0 {vdd} {31*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Rs44 s44_src s44_in 200
+Xs44 s44 s44_in vdd 0 sg13g2_buf_4
+Vs45 s45_src 0 pulse(0 {vdd} {32*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Rs45 s45_src s45_in 200
+Xs45 s45 s45_in vdd 0 sg13g2_buf_4
+Vs46 s46_src 0 pulse(0 {vdd} {33*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Rs46 s46_src s46_in 200
+Xs46 s46 s46_in vdd 0 sg13g2_buf_4
+Vs47 s47_src 0 pulse(0 {vdd} {34*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Rs47 s47_src s47_in 200
+Xs47 s47 s47_in vdd 0 sg13g2_buf_4
+Vs48 s48_src 0 pulse(0 {vdd} {35*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs48 s48_src s48_in 200
 Xs48 s48 s48_in vdd 0 sg13g2_buf_4
-Vs49 s49_src 0 pulse(0 {vdd} {33*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs49 s49_src 0 pulse(0 {vdd} {36*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs49 s49_src s49_in 200
 Xs49 s49 s49_in vdd 0 sg13g2_buf_4
-Vs50 s50_src 0 pulse(0 {vdd} {34*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs50 s50_src 0 pulse(0 {vdd} {37*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs50 s50_src s50_in 200
 Xs50 s50 s50_in vdd 0 sg13g2_buf_4
-Vs51 s51_src 0 pulse(0 {vdd} {35*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs51 s51_src 0 pulse(0 {vdd} {38*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs51 s51_src s51_in 200
 Xs51 s51 s51_in vdd 0 sg13g2_buf_4
-Vs52 s52_src 0 pulse(0 {vdd} {36*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs52 s52_src 0 pulse(0 {vdd} {39*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs52 s52_src s52_in 200
 Xs52 s52 s52_in vdd 0 sg13g2_buf_4
-Vs53 s53_src 0 pulse(0 {vdd} {37*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs53 s53_src 0 pulse(0 {vdd} {40*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs53 s53_src s53_in 200
 Xs53 s53 s53_in vdd 0 sg13g2_buf_4
-Vs54 s54_src 0 pulse(0 {vdd} {38*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs54 s54_src 0 pulse(0 {vdd} {41*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs54 s54_src s54_in 200
 Xs54 s54 s54_in vdd 0 sg13g2_buf_4
-Vs55 s55_src 0 pulse(0 {vdd} {39*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs55 s55_src 0 pulse(0 {vdd} {42*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs55 s55_src s55_in 200
 Xs55 s55 s55_in vdd 0 sg13g2_buf_4
-Vs56 s56_src 0 pulse(0 {vdd} {40*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs56 s56_src 0 pulse(0 {vdd} {43*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs56 s56_src s56_in 200
 Xs56 s56 s56_in vdd 0 sg13g2_buf_4
-Vs57 s57_src 0 pulse(0 {vdd} {41*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs57 s57_src 0 pulse(0 {vdd} {44*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs57 s57_src s57_in 200
 Xs57 s57 s57_in vdd 0 sg13g2_buf_4
-Vs58 s58_src 0 pulse(0 {vdd} {42*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs58 s58_src 0 pulse(0 {vdd} {45*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs58 s58_src s58_in 200
 Xs58 s58 s58_in vdd 0 sg13g2_buf_4
-Vs59 s59_src 0 pulse(0 {vdd} {43*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs59 s59_src 0 pulse(0 {vdd} {46*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs59 s59_src s59_in 200
 Xs59 s59 s59_in vdd 0 sg13g2_buf_4
-Vs60 s60_src 0 pulse(0 {vdd} {44*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs60 s60_src 0 pulse(0 {vdd} {47*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs60 s60_src s60_in 200
 Xs60 s60 s60_in vdd 0 sg13g2_buf_4
-Vs61 s61_src 0 pulse(0 {vdd} {45*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs61 s61_src 0 pulse(0 {vdd} {48*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs61 s61_src s61_in 200
 Xs61 s61 s61_in vdd 0 sg13g2_buf_4
-Vs62 s62_src 0 pulse(0 {vdd} {46*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs62 s62_src 0 pulse(0 {vdd} {49*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs62 s62_src s62_in 200
 Xs62 s62 s62_in vdd 0 sg13g2_buf_4
-Vs63 s63_src 0 pulse(0 {vdd} {47*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
+Vs63 s63_src 0 pulse(0 {vdd} {50*tper + tsel - 50p} 100p 100p {tper - 100p} 1)
 Rs63 s63_src s63_in 200
 Xs63 s63 s63_in vdd 0 sg13g2_buf_4
-Vs64 s64_src 0 pulse(0 {vdd} {48*tper + tsel - 50p} 100p 100p 1 2)
+Vs64 s64_src 0 pulse(0 {vdd} {51*tper + tsel - 50p} 100p 100p 1 2)
 Rs64 s64_src s64_in 200
 Xs64 s64 s64_in vdd 0 sg13g2_buf_4
 
-* park lines: group 3 parks at tap 24 once tap 25 is selected, group 15 leaves tap 48 when the
-* ramp reaches it
+* park lines: group 3 parks at tap 24 once the ramp leaves it, groups 13 and 15 leave their lowest
+* tap when the ramp reaches it
 Vpark_hi3 park_hi3_src 0 pulse(0 {vdd} {27*tper + tsel - 50p} 100p 100p 1 2)
 Rpark_hi3 park_hi3_src park_hi3_in 200
 Xpark_hi3 park_hi3 park_hi3_in vdd 0 sg13g2_buf_4
-Vpark_lo15 park_lo15_src 0 pulse({vdd} 0 {32*tper + tsel - 50p} 100p 100p 1 2)
+Vpark_lo13 park_lo13_src 0 pulse({vdd} 0 {27*tper + tsel - 50p} 100p 100p 1 2)
+Rpark_lo13 park_lo13_src park_lo13_in 200
+Xpark_lo13 park_lo13 park_lo13_in vdd 0 sg13g2_buf_4
+Vpark_lo15 park_lo15_src 0 pulse({vdd} 0 {35*tper + tsel - 50p} 100p 100p 1 2)
 Rpark_lo15 park_lo15_src park_lo15_in 200
 Xpark_lo15 park_lo15 park_lo15_in vdd 0 sg13g2_buf_4
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vdd ck3 ck15 cal3 cal15 s1 s12 lad0 lad1 lad2 lad3 lad4 lad5 lad6 lad7 lad8 lad9 lad10 lad11
-+ lad12 lad13 lad14 lad15 lad16 lad17 lad18 lad19 lad20 lad21 lad22 lad23 lad24 lad48 lad49 lad50
-+ lad51 lad52 lad53 lad54 lad55 lad56 lad57 lad58 lad59 lad60 lad61 lad62 lad63 lad64 q3_0 q3_1
-+ q3_2 q3_3 q15_0 q15_1 q15_2 q15_3
-tran 50p 123.0n
+save vdd clk ck3 ck13 s1 s12 cal3 cal13 cal15 lad0 lad1 lad2 lad3 lad4 lad5 lad6 lad7 lad8 lad9
++ lad10 lad11 lad12 lad13 lad14 lad15 lad16 lad17 lad18 lad19 lad20 lad21 lad22 lad23 lad24 lad40
++ lad41 lad42 lad43 lad44 lad45 lad46 lad47 lad48 lad49 lad50 lad51 lad52 lad53 lad54 lad55 lad56
++ lad57 lad58 lad59 lad60 lad61 lad62 lad63 lad64
+tran 50p 132.5n
 let vhalf = 0.5*v(vdd)[0]
 let tper = 2.5e-9
 
@@ -239,20 +275,22 @@ meas tran trise trig v(s1) val=$&low rise=1 targ v(s1) val=$&high rise=1
 let select_rise_ps = trise*1e12
 echo "select_rise_ps = $&select_rise_ps"
 
-* each CAL node less its selected tap at the slice clock's mid-rise, tap k decided on edge k + 3
-* of the ramp. A failed meas keeps its old value, so each one starts from -1 and is checked.
+* Each CAL node less its selected tap at the clock source's edge, just before the slices decide,
+* as the adc bench takes it. A failed meas keeps its old value, so each one starts from -1.
 let worst3 = 0
 let signed3 = 0
+let worst_tap3 = -1
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-  let edge = $tap + 3
-  let after = edge*tper - 0.3e-9
-  let tdecide = -1
+  if $tap <= 24
+    let tdecide = ($tap + 3)*tper
+  else
+    let tdecide = ($tap - 12)*tper
+  end
   let vcal = -1
   let vtap = -1
-  meas tran tdecide when v(ck3)=vhalf rise=1 td=$&after
   meas tran vcal find v(cal3) at=$&tdecide
   meas tran vtap find v(lad$tap) at=$&tdecide
-  if tdecide < 0 or vcal < 0 or vtap < 0
+  if vcal < 0 or vtap < 0
     echo "ERROR: no sample of group 3 at tap $tap"
     quit 1
   end
@@ -261,20 +299,56 @@ foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   if abs(error_mv) > worst3
     let worst3 = abs(error_mv)
     let signed3 = error_mv
+    let worst_tap3 = $tap
   end
 end
-let worst15 = 0
-let signed15 = 0
-foreach tap 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64
-  let edge = $tap - 18 + 3
-  let after = edge*tper - 0.3e-9
-  let tdecide = -1
+let cal_path_error_3_mv = worst3
+echo "cal_path_error_3_mv = $&cal_path_error_3_mv"
+echo "cal_path_error_3_signed_mv = $&signed3"
+echo "cal_path_error_3_tap = $&worst_tap3"
+let worst13 = 0
+let signed13 = 0
+let worst_tap13 = -1
+foreach tap 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64
+  if $tap <= 24
+    let tdecide = ($tap + 3)*tper
+  else
+    let tdecide = ($tap - 12)*tper
+  end
   let vcal = -1
   let vtap = -1
-  meas tran tdecide when v(ck15)=vhalf rise=1 td=$&after
+  meas tran vcal find v(cal13) at=$&tdecide
+  meas tran vtap find v(lad$tap) at=$&tdecide
+  if vcal < 0 or vtap < 0
+    echo "ERROR: no sample of group 13 at tap $tap"
+    quit 1
+  end
+  let error_mv = (vcal - vtap)*1000
+  echo "group 13 tap $tap: $&error_mv mV"
+  if abs(error_mv) > worst13
+    let worst13 = abs(error_mv)
+    let signed13 = error_mv
+    let worst_tap13 = $tap
+  end
+end
+let cal_path_error_13_mv = worst13
+echo "cal_path_error_13_mv = $&cal_path_error_13_mv"
+echo "cal_path_error_13_signed_mv = $&signed13"
+echo "cal_path_error_13_tap = $&worst_tap13"
+let worst15 = 0
+let signed15 = 0
+let worst_tap15 = -1
+foreach tap 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64
+  if $tap <= 24
+    let tdecide = ($tap + 3)*tper
+  else
+    let tdecide = ($tap - 12)*tper
+  end
+  let vcal = -1
+  let vtap = -1
   meas tran vcal find v(cal15) at=$&tdecide
   meas tran vtap find v(lad$tap) at=$&tdecide
-  if tdecide < 0 or vcal < 0 or vtap < 0
+  if vcal < 0 or vtap < 0
     echo "ERROR: no sample of group 15 at tap $tap"
     quit 1
   end
@@ -283,15 +357,14 @@ foreach tap 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64
   if abs(error_mv) > worst15
     let worst15 = abs(error_mv)
     let signed15 = error_mv
+    let worst_tap15 = $tap
   end
 end
-let cal_path_error_3_mv = worst3
 let cal_path_error_15_mv = worst15
-let cal_path_error_mv = max(worst3, worst15)
-echo "cal_path_error_3_mv = $&cal_path_error_3_mv"
-echo "cal_path_error_3_signed_mv = $&signed3"
 echo "cal_path_error_15_mv = $&cal_path_error_15_mv"
 echo "cal_path_error_15_signed_mv = $&signed15"
+echo "cal_path_error_15_tap = $&worst_tap15"
+let cal_path_error_mv = max(worst3, max(worst13, worst15))
 echo "cal_path_error_mv = $&cal_path_error_mv"
 rusage time
 .endc

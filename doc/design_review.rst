@@ -86,7 +86,7 @@ The first cut was read again after it ran, and the revised calibration path was 
      - The global CAL line cannot follow the ramp at ss_cold. Sixty-five tap switches and sixty comparators load it with about 450 fF behind switches of up to 48 kΩ, so it sat more than 32 mV off its tap at the decisions and the recorded taps misled the assignment.
      - fatal
      - Each code group has its own CAL node behind a window mux of taps 4j−12 to 4j+12, with switch widths graded by level. PARK_LO and PARK_HI hold the window's end switch on while the ramp is outside it.
-     - cal_path bench (group 3's and group 15's windows, every corner and the crossings); the adc bench's ``cal_path_error_mv`` and ``cal_shift_lsb`` rows at every corner and seed.
+     - cal_path bench (the windows of groups 3, 13 and 15, every slice calibrating: 1.6 mV at tt and 2.6 mV at ss_cold, nominal devices, and the crossings); the adc bench's ``cal_path_error_mv`` and ``cal_shift_lsb`` rows at every corner and seed.
    * - 13
      - A shift common to all thresholds is not harmless: threshold 1 has no group below it, so a 0.5 LSB shift raises the chance of no comparator within 0.35 LSB of it from 7% to 19% at σ = 0.7 LSB.
      - serious
@@ -95,13 +95,13 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 14
      - The comparator misses 1.0 ns at ss_cold. Regeneration and the first output buffer take two thirds of the time, and the 48 kΩ input switch slows the kick recovery on top.
      - serious
-     - Comparator and output path to be reworked. A candidate (no output buffers, a 6 µm pair, kick-cancelling MIMs) gave 0.90 ns at ss_cold on its extracted layout but did not land (doc/failures.rst, "Drawing the code group in Magic").
+     - Comparator and output path to be reworked. A reworked slice (no output buffers, a 6 µm pair, kick-cancelling MIMs) gave 0.778 ns at ss_cold on the schematic and 0.900 ns on its extracted group, but its pair's channel charge lifted the CAL nodes 20 to 26 mV off their taps, so it did not land (doc/failures.rst, "Reworked slice: the pair's channel charge on the CAL node").
      - ``delay`` row at every corner; it still fails at ss_cold and is listed in signoff/pending.
    * - 15
      - Input capacitance is 244 fF at ff_hot against 200 fF, and the plan's split cannot explain it.
      - serious
-     - The figure is to be split (bus, active slice, idle slice, clocked charge) before the slice is resized.
-     - ``cin`` row at every corner; it still fails at ff_hot and is listed in signoff/pending. The split is not in the committed bench yet.
+     - The cin bench splits the figure (the bus estimate, one active and one idle slice on meters of their own). The split showed the bench itself wrong: it read the charge of kick spikes and stepped to 5 mV from a threshold. Corrected, it gives 166, 165 and 169 fF at tt, ss_cold and ff_hot, and the split adds up to the whole (doc/failures.rst, "Input capacitance read from kick spikes").
+     - ``cin`` row at every corner, with the split printed.
    * - 16
      - A placed estimate puts the engine's worst path at 8.3 ns at the slow corner, against a 2.5 ns clock.
      - serious
@@ -110,7 +110,7 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 17
      - The cell schematics placed every device on a grid joined by labels, so they showed no circuit.
      - moderate
-     - Each cell is drawn as its topology. tap_switch, tap_switch_park, reference_switch and ladder_segment are, and tap_switch, tap_switch_park and ladder_segment were rendered and read. comparator, input_switch, sr_latch and clock_buffer are not redrawn yet, and the comparator's picture for the datasheet is not made yet.
+     - Each cell is drawn as its topology. tap_switch, tap_switch_park, reference_switch and ladder_segment are, and tap_switch, tap_switch_park and ladder_segment were rendered and read. comparator, input_switch, sr_latch and clock_buffer were redrawn for the reworked slice, which did not land, so the committed cells of these four are not redrawn yet, and the comparator's picture for the datasheet is not made yet.
      - Rendered schematics, read by eye; nothing in CI.
    * - 18
      - A ±2 LSB window drops a comparator just past it that would have been the closest choice for threshold j±2 in about 8% of instances.
@@ -130,8 +130,8 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 21
      - The input-capacitance budget sums to 186.5 fF while 244 fF was measured, and the windows add tap lines across the VIN bus.
      - serious
-     - The tap lines join the bus estimate (35 to 45 fF). The split is not in the committed bench yet.
-     - ``cin`` row, listed in signoff/pending.
+     - The tap lines join the bus estimate (45 fF). The measured split at ff_hot is 45 fF of bus, 5.4 fF an active slice and 0.97 fF an idle one, 169 fF in all.
+     - ``cin`` row at every corner.
    * - 22
      - The adc bench's log scan used ``\b``, which is a backspace in a Tcl regular expression, so it never caught an error line, and every deck 1 carried d_cosim time-reversal messages.
      - serious

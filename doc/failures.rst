@@ -98,3 +98,28 @@ Power bench stopped at 14.7 ns
 In every run the power bench stopped at 14.7 ns with "Timestep too small" at the core's clock node. Its partial average (2.39 mW) had been read as the result. The bench's adc4_analog instance tied TAP64 low and had its PARK lines shifted by one, so the CAL nodes of groups 12 to 14 floated and group 15's window had both ends on.
 
 Fix: TAP and PARK are tied as the engine leaves them after its ramp (TAP64 high, PARK_HI1 to PARK_HI12 high), and the run covers 17 conversions, two periods of the sine. It now gives 2.28 mW at tt. The cin bench still ties every TAP and PARK line low, so its CAL nodes float too. The crossing run of cin at ff_hot_low stopped on a time step too small at the input node, and it has not been checked whether the two are linked.
+
+Reworked slice: the pair's channel charge on the CAL node
+---------------------------------------------------------
+
+A reworked slice was built to meet the delay row at ss_cold: a comparator without output buffers (the SR latch's stacks see the regeneration nodes directly), a 6/0.13 µm pair in two fingers with a tail as wide, a 2.2 fF MIM from each input to the internal clock against the pair's kick, 1.5 µm TGs in one input switch cell for VIN, CAL and the reference copy, and CALMODE buffers shared by the four slices of a group (about 1,080 fewer transistors in the core). Its code group was drawn and passed the kit's DRC and LVS. In the delay bench it gave 0.375, 0.778 and 0.232 ns at tt, ss_cold and ff_hot on the schematic, and 0.466, 0.900 and 0.275 ns on the extracted group, all nominal devices; with the tail drawn 1.3 µm long instead of 0.13 µm it gave 1.19 ns at ss_cold, and with the pair drawn 1.3 µm long 0.934 ns, which the delay row would not catch.
+
+It did not land, because the calibration no longer matched the conversion:
+
+- adc bench at tt, nominal devices: the recorded taps fell below the thresholds from group 8 upwards, by four taps at group 15, the CAL node of group 15 sat 25.9 mV above its tap before a decision, deck 1 had 1 code error and deck 2 stopped because comparator 48 did not trip within ±0.6 LSB of its recorded tap. The runs at tt with seeds 1 and 2 stopped on a co-simulation lag of 51.5 ps against the bench's 50 ps bound; ss_cold seed 2 and ff_hot seed 1 reported CAL-node errors of 15.9 and 18.9 mV before they were stopped.
+- cal_path bench (groups 3, 13 and 15, every slice calibrating): 19.8 mV at tt and 23.8 mV at ss_cold, at taps 62 to 64; the committed slice gives 1.6 and 2.6 mV in the same bench.
+
+Cause, from the waveforms of group 15 at tt: while the clock is low the tail floats up to about 0.58 V as the pair follows its gate, and the pair's channel charge (about 12 fF of gate, switched off from 1 V of gate-source voltage) returns to the gate. The four slices lift the CAL node about 30 mV above its tap, and 1.25 ns behind the window switch leaves 19 mV at the next decision. The charge grows with the input level, so the error is largest at the top of the ladder. In conversion the 50 Ω source absorbs the same charge. Without the kick MIMs the cal_path error was 22 mV at tt and the delay 0.989 ns at ss_cold, so the MIMs are not the cause.
+
+The same slice also raised the input capacitance: 17.8 fF an active slice and 1.8 fF an idle one, 402 fF in all at tt and 389 fF at ff_hot (the corrected cin bench below, nominal devices), against 5.3 fF, 1.0 fF and 166 fF for the committed slice.
+
+Still open: the reworked slice needs a CAL node that stays within 2.5 mV of its tap against this charge (window switches of about 0.5 kΩ at the top taps, or a pair that releases less charge) and an input path that fits 200 fF, before it can replace the committed slice. The delay row stays listed in signoff/pending.
+
+Input capacitance read from kick spikes
+---------------------------------------
+
+The cin bench stepped the input from 0.6 to 0.62 V and from 1.0 to 0.98 V, and took the charge from its meter with a trapezoid over the saved points, in windows that began and ended on a rising clock edge. Each step ended 5 mV from threshold 1 or 15, so with the comparator's systematic offset of about 5 mV the comparator there could change its decision across the step. The split added to the bench showed the error plainly: the 45 fF bus capacitor, whose charge is exactly 45 fF times the step, read anything from 15 to 163 fF. At the window ends the input carries the kick of the edge, and a trapezoid over sharp kick currents does not cancel them the way the simulator's own integration does.
+
+Fix: the step goes outward from each end of the range (0.6 to 0.58 V, 1.0 to 1.02 V), 45 mV from the nearest threshold; the windows run from 0.2 ns before one rising edge to 0.2 ns before another, where the input is quiet (it then shows a 20.07 mV step for 20 mV); and each meter's current is integrated on 1 pF by a behavioural source, so that the kick charges cancel as they do in the circuit. The bench also ties TAP and PARK as the engine leaves them, as the power bench does, so that no CAL node floats.
+
+On the committed slice the corrected bench gives 166, 165 and 169 fF at tt, ss_cold and ff_hot (nominal devices), with 5.3 fF an active slice and 1.0 fF an idle one at ff_hot, and the split adds up to the whole (45 + 15 × 5.4 + 45 × 0.97 = 169 fF). The input-capacitance row is met; the 254 fF read earlier at ff_hot was the bench's error, not the circuit's.

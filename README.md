@@ -23,11 +23,11 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 | `make test` | the test command: builds the netlists and the logic, then runs the measurement known-answer tests and the logic testbenches (last line `N passed, N failed`) |
 | `bash .ci/run` | CI: installs what is missing, runs `make test`, prints signoff/pending, then `signoff run` on every configuration in signoff/ |
 | `make run` | the whole converter at tt with the logic, one adc bench run |
-| `make crossings` | the delay, input-capacitance and CAL-path benches at the crossing corners (slow and hot, fast and cold, fast and hot at low supply, passives against devices), outside CI; not run yet |
+| `make crossings` | the delay, input-capacitance and CAL-path benches at the crossing corners (slow and hot, fast and cold, fast and hot at low supply, passives against devices), outside CI; results in doc/corners.rst |
 
 ## Results
 
-All figures are from schematic netlists: the code group is drawn (layout/), but for a candidate slice that is not the committed one, so no bench simulates an extracted netlist yet. Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch. Every figure below comes from one whole `bash .ci/run` on a clean clone of the commit "Code group: a 7 x 7 um MIM on the CAL node; adc bench: one 1 mV staircase pass in deck 2, and 110 minutes for a run". The adc runs at tt seed 1 and ss_cold seed 2, which had stopped after deck 1 in that run on a log line split between ngspice's two output streams (doc/failures.rst), and the power figure, come from the whole `bash .ci/run` of the next commit, "power bench: TAP and PARK as the engine leaves them", whose other figures are the same.
+All figures are from schematic netlists: the code group is drawn (layout/), but for a candidate slice that is not the committed one, so no bench simulates an extracted netlist yet. Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch. Every figure below comes from one whole `bash .ci/run` on a clean clone of the commit "Code group: a 7 x 7 um MIM on the CAL node; adc bench: one 1 mV staircase pass in deck 2, and 110 minutes for a run". The adc runs at tt seed 1 and ss_cold seed 2, which had stopped after deck 1 in that run on a log line split between ngspice's two output streams (doc/failures.rst), and the power figure, come from the whole `bash .ci/run` of the next commit, "power bench: TAP and PARK as the engine leaves them", whose other figures are the same. The input-capacitance figures come from the corrected cin bench (doc/failures.rst, "Input capacitance read from kick spikes"), run by `signoff sim signoff/adc4.toml cin` on the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends"; its CI run gave the same.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, devices | Status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,8 @@ All figures are from schematic netlists: the code group is drawn (layout/), but 
 | Offset σ from recorded taps (not judged) |  | 0.7652, 0.8371 | 0.7625, 0.8001 | 0.8143, 0.9518 | adc, seeds 1 and 2 | printed |
 | Worst co-simulation lag (bounded at 50 ps) |  | 17.2, 14.13 | 12.58, 13.44 | 30.22, 36.73 | adc, seeds 1 and 2 | printed |
 | Comparator delay at 5 mV, 0.6 V end | 1.0 ns | 0.670 ns | no decision inside the clock-high phase | 0.420 ns | delay, nominal | open |
-| Input capacitance (worse of 0.6 and 1.0 V) | 200 fF | 177 fF | 158 fF | 254 fF | cin, nominal | open |
+| Input capacitance (worse of 0.6 and 1.0 V) | 200 fF | 166 fF | 165 fF | 169 fF | cin, nominal | met |
+| Input capacitance split at ff_hot, 0.6 V (not judged) | | | | bus 45 fF (drawn estimate), active slice 5.4 fF, idle slice 0.97 fF | cin, nominal | printed |
 | Analog plus encoder power at 400 MS/s | 4 mW | 2.28 mW | | | power, nominal | met |
 | SNDR at 47 MHz, on the model | 22 dB | | | | model not built | open |
 
