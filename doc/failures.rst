@@ -113,7 +113,9 @@ Cause, from the waveforms of group 15 at tt: while the clock is low the tail flo
 
 The same slice also raised the input capacitance: 17.8 fF an active slice and 1.8 fF an idle one, 402 fF in all at tt and 389 fF at ff_hot (the corrected cin bench below, nominal devices), against 5.3 fF, 1.0 fF and 166 fF for the committed slice.
 
-Still open: the reworked slice needs a CAL node that stays within 2.5 mV of its tap against this charge (window switches of about 0.5 kΩ at the top taps, or a pair that releases less charge) and an input path that fits 200 fF, before it can replace the committed slice. The delay row stays listed in signoff/pending.
+A trial with the window switches of taps 40 to 64 sized for 0.6 kΩ at ss_cold instead of 2 kΩ (cal_path bench, tt) took group 13's error from 19.8 to 5.9 mV and group 15's to 5.5 mV, so the error follows the switch resistance nearly in proportion.
+
+Still open: the reworked slice needs a CAL node that stays within 2.5 mV of its tap against this charge (window switches of about 0.25 kΩ at the top taps by that proportion, or a pair that releases less charge) and an input path that fits 200 fF, before it can replace the committed slice. The delay row stays listed in signoff/pending.
 
 Input capacitance read from kick spikes
 ---------------------------------------

@@ -27,7 +27,7 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 
 ## Results
 
-All figures are from schematic netlists: the code group is drawn (layout/), but for a candidate slice that is not the committed one, so no bench simulates an extracted netlist yet. Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch. Every figure below comes from one whole `bash .ci/run` on a clean clone of the commit "Code group: a 7 x 7 um MIM on the CAL node; adc bench: one 1 mV staircase pass in deck 2, and 110 minutes for a run". The adc runs at tt seed 1 and ss_cold seed 2, which had stopped after deck 1 in that run on a log line split between ngspice's two output streams (doc/failures.rst), and the power figure, come from the whole `bash .ci/run` of the next commit, "power bench: TAP and PARK as the engine leaves them", whose other figures are the same. The input-capacitance figures come from the corrected cin bench (doc/failures.rst, "Input capacitance read from kick spikes"), run by `signoff sim signoff/adc4.toml cin` on the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends"; its CI run gave the same.
+All figures are from schematic netlists: the code group is drawn (layout/), but for a candidate slice that is not the committed one, so no bench simulates an extracted netlist yet. Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch. Every figure below comes from one whole `bash .ci/run` on a clean clone of the commit "Code group: a 7 x 7 um MIM on the CAL node; adc bench: one 1 mV staircase pass in deck 2, and 110 minutes for a run". The adc runs at tt seed 1 and ss_cold seed 2, which had stopped after deck 1 in that run on a log line split between ngspice's two output streams (doc/failures.rst), and the power figure, come from the whole `bash .ci/run` of the next commit, "power bench: TAP and PARK as the engine leaves them", whose other figures are the same. The input-capacitance figures come from the corrected cin bench (doc/failures.rst, "Input capacitance read from kick spikes"), run by `signoff sim signoff/adc4.toml cin` on the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends"; its CI run gave the same. That CI run also gave every other figure in the table again, unchanged.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, devices | Status |
 |---|---|---|---|---|---|---|
@@ -50,4 +50,4 @@ All figures are from schematic netlists: the code group is drawn (layout/), but 
 | Analog plus encoder power at 400 MS/s | 4 mW | 2.28 mW | | | power, nominal | met |
 | SNDR at 47 MHz, on the model | 22 dB | | | | model not built | open |
 
-Run times (CPU time of one run, all eight cores busy, from the process list of that CI run): adc about 70 minutes for deck 1 and about 25 for deck 2, delay about 2 minutes, cin about 10 minutes, power about 17 minutes (17 conversions; the earlier 32-conversion run had stopped at 14.7 ns on a time step too small, because TAP64 and several PARK lines were tied wrong and left CAL nodes floating). The core has 5,138 transistors (4,834 in the first cut, 6,098 with the window muxes before the reference copy was slimmed). Deck 1 is the longest part of the adc run, and nearly all of its time is device evaluation.
+Run times, from the CI run (`bash .ci/run` on a clean clone, this machine) of the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends". Each run is one ngspice thread with all eight cores busy, so its wall time is about its CPU time: adc 2,597 to 2,812 s a run (of which ngspice reports 1,907 to 2,028 s of analysis for deck 1 and 662 to 763 s for deck 2), cin 338 to 382 s, delay 43 to 62 s, power 597 s, the comparator fault's run 78 s. The whole CI run took 2,986 s (50 minutes), make test included. The core has 5,138 transistors (4,834 in the first cut, 6,098 with the window muxes before the reference copy was slimmed). Deck 1 is the longest part of the adc run, and nearly all of its time is device evaluation.
