@@ -125,3 +125,12 @@ The cin bench stepped the input from 0.6 to 0.62 V and from 1.0 to 0.98 V, and t
 Fix: the step goes outward from each end of the range (0.6 to 0.58 V, 1.0 to 1.02 V), 45 mV from the nearest threshold; the windows run from 0.2 ns before one rising edge to 0.2 ns before another, where the input is quiet (it then shows a 20.07 mV step for 20 mV); and each meter's current is integrated on 1 pF by a behavioural source, so that the kick charges cancel as they do in the circuit. The bench also ties TAP and PARK as the engine leaves them, as the power bench does, so that no CAL node floats.
 
 On the committed slice the corrected bench gives 166, 165 and 169 fF at tt, ss_cold and ff_hot (nominal devices), with 5.3 fF an active slice and 1.0 fF an idle one at ff_hot, and the split adds up to the whole (45 + 15 × 5.4 + 45 × 0.97 = 169 fF). The input-capacitance row is met; the 254 fF read earlier at ff_hot was the bench's error, not the circuit's.
+
+CAL nodes off their taps at the top and the bottom of the ladder
+----------------------------------------------------------------
+
+The whole converter's ``cal_path_error`` misses 2.5 mV at ss_cold (4.4 mV, group 13 at tap 62, seed 1) and at tt (2.6 mV, group 11 at tap 55, seed 1), and the cal_path bench, once it followed group 13's window too, missed at the ss_hot crossing (2.9 mV at tap 58). The worst taps sit high on the ladder, where the comparators give back the most charge while the clock is low (see "Reworked slice: the pair's channel charge on the CAL node"), and the error follows the window switch's resistance.
+
+Trial: the switches of taps 40 to 64 sized for 0.8 kΩ at ss_cold instead of 2 kΩ (spice/window_mux.tcl, 3.9 to 6.2 µm). The cal_path bench then gave at most 2.31 mV at tt, ss_cold and all five crossings, groups 13 and 15 at most 1.0 mV. The adc bench gave, with seeds 1 and 2 at tt and seed 1 and nominal devices at ss_cold and ff_hot: ``cal_path_error`` 1.34 and 1.36 mV at tt, 1.31 mV at ff_hot, but 3.60 mV at ss_cold seed 1 (3.51 mV nominal), now at tap 1 at the bottom of the ladder; no code errors, DNL at most 0.49 LSB and INL at most 0.36 LSB. The nominal run at ff_hot put ``cal_shift`` at −0.100 LSB, on the row's limit (that row judges seeds 1 and 2 only, where it was −0.015 at ff_hot seed 1). The second seeds at ss_cold and ff_hot had not finished when this round closed, so the trial did not land.
+
+Still open: the bottom taps at ss_cold, where the 2 kΩ switches are already 19 µm wide, and the mean shift that the stiffer top pulls towards −0.1 LSB at ff_hot.
