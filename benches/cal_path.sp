@@ -276,16 +276,13 @@ let select_rise_ps = trise*1e12
 echo "select_rise_ps = $&select_rise_ps"
 
 * Each CAL node less its selected tap at the clock source's edge, just before the slices decide,
-* as the adc bench takes it. A failed meas keeps its old value, so each one starts from -1.
+* as the adc bench takes it: tap k is decided on edge k + 3 up to tap 24 and on edge k - 12 from
+* tap 40. A failed meas keeps its old value, so each one starts from -1.
 let worst3 = 0
 let signed3 = 0
 let worst_tap3 = -1
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-  if $tap <= 24
-    let tdecide = ($tap + 3)*tper
-  else
-    let tdecide = ($tap - 12)*tper
-  end
+  let tdecide = ($tap + 3)*tper
   let vcal = -1
   let vtap = -1
   meas tran vcal find v(cal3) at=$&tdecide
@@ -310,11 +307,7 @@ let worst13 = 0
 let signed13 = 0
 let worst_tap13 = -1
 foreach tap 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64
-  if $tap <= 24
-    let tdecide = ($tap + 3)*tper
-  else
-    let tdecide = ($tap - 12)*tper
-  end
+  let tdecide = ($tap - 12)*tper
   let vcal = -1
   let vtap = -1
   meas tran vcal find v(cal13) at=$&tdecide
@@ -339,11 +332,7 @@ let worst15 = 0
 let signed15 = 0
 let worst_tap15 = -1
 foreach tap 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64
-  if $tap <= 24
-    let tdecide = ($tap + 3)*tper
-  else
-    let tdecide = ($tap - 12)*tper
-  end
+  let tdecide = ($tap - 12)*tper
   let vcal = -1
   let vtap = -1
   meas tran vcal find v(cal15) at=$&tdecide

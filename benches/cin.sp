@@ -55,7 +55,7 @@ Cp3 p3 0 2f
 
 * Charge meters: each integrates its meter's current on 1 pF with the simulator's own
 * integration, so the comparators' kick spikes cancel as they do in the circuit. A trapezoid
-* over the saved points does not cancel them, and read the 45 fF bus capacitor as 34 to 114 fF.
+* over the saved points does not cancel them, and read the 45 fF bus capacitor as 15 to 163 fF.
 * 1 Meg makes the DC operating point defined; its 1 us time constant costs 1.5% over a window.
 Bqin 0 qin I=i(Vmeter)
 Cqin qin 0 1p
