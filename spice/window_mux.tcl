@@ -21,7 +21,12 @@ set resistance_width {
     0.900 4.05
     1.000 3.05
 }
+# 2 kOhm at ss_cold lets each CAL node follow the ramp; from tap 40 up the comparators give back
+# more channel charge while the clock is low (it grows with the input level), and 0.8 kOhm keeps
+# that kick within the CAL-path budget there (doc/failures.rst)
 set target_kohm 2.0
+set upper_tap 40
+set upper_target_kohm 0.8
 set refn 0.6
 set refp 1.0
 
@@ -45,7 +50,8 @@ proc kohm_um {level} {
 # width in um, rounded up to 0.1 um so that no switch exceeds the target
 proc tap_width {tap} {
     set level [expr {$::refn + ($::refp - $::refn) * $tap / 64.0}]
-    set width [expr {ceil(10.0 * [kohm_um $level] / $::target_kohm - 1e-6) / 10.0}]
+    set target [expr {$tap >= $::upper_tap ? $::upper_target_kohm : $::target_kohm}]
+    set width [expr {ceil(10.0 * [kohm_um $level] / $target - 1e-6) / 10.0}]
     return [format %.1f $width]
 }
 
