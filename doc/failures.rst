@@ -134,3 +134,25 @@ The whole converter's ``cal_path_error`` misses 2.5 mV at ss_cold (4.4 mV, group
 Trial: the switches of taps 40 to 64 sized for 0.8 kΩ at ss_cold instead of 2 kΩ (spice/window_mux.tcl, 3.9 to 6.2 µm). The cal_path bench then gave at most 2.31 mV at tt, ss_cold and all five crossings, groups 13 and 15 at most 1.0 mV. The adc bench gave, with seeds 1 and 2 at tt and seed 1 and nominal devices at ss_cold and ff_hot: ``cal_path_error`` 1.34 and 1.36 mV at tt, 1.31 mV at ff_hot, but 3.60 mV at ss_cold seed 1 (3.51 mV nominal), now at tap 1 at the bottom of the ladder; no code errors, DNL at most 0.49 LSB and INL at most 0.36 LSB. The nominal run at ff_hot put ``cal_shift`` at −0.100 LSB, on the row's limit (that row judges seeds 1 and 2 only, where it was −0.015 at ff_hot seed 1). The second seeds at ss_cold and ff_hot had not finished when this round closed, so the trial did not land.
 
 Still open: the bottom taps at ss_cold, where the 2 kΩ switches are already 19 µm wide, and the mean shift that the stiffer top pulls towards −0.1 LSB at ff_hot.
+
+Input pair width against delay, input capacitance and kick at ss_cold
+----------------------------------------------------------------------
+
+The delay row at ss_cold was taken apart once more on the candidate comparator of "Reworked slice" (no output buffers, 1.5 µm TGs), with only the pair, the tail, the latch and the kick MIMs changed, in the delay bench (``signoff sim signoff/adc4.toml delay``, nominal devices). The last two rows are the candidate's own runs.
+
+========================================================  ================  ===============
+Pair, tail, latch                                         delay at ss_cold  tt, ff_hot
+========================================================  ================  ===============
+1.2/0.13 µm pair, 2 µm tail, NAND latch                   no decision
+2/0.13 µm pair, 2 µm tail, NAND latch                     1.192 ns
+2/0.13 µm pair, 3 µm tail, NAND latch                     1.189 ns
+2/0.13 µm pair, 3 µm tail, direct-drive latch, kick MIMs  0.946 ns
+3/0.13 µm pair, 3 µm tail, direct-drive latch, kick MIMs  0.905 ns
+4/0.13 µm pair, 3 µm tail, direct-drive latch             0.974 ns          0.376, 0.208 ns
+6/0.13 µm pair, 6 µm tail, NAND latch                     0.989 ns
+the same with the kick MIMs (the candidate)               0.778 ns          0.375, 0.232 ns
+========================================================  ================  ===============
+
+A transient of the 2 µm case, cycle by cycle, put the regeneration nodes at mid-rail 0.61 to 0.66 ns after the group clock and the latch output 0.42 to 0.54 ns later. At 1.08 V and slow devices the cross-coupled pair's gates sit near threshold while the nodes pass mid-rail, so they fall slowly, and the NAND latch switches only once its input is well below mid-rail. A direct-drive latch (the set input's PMOS pulls Q up, an inverter of the reset input drives Q's NMOS down, a weak keeper holds the state) took 90 ps off. The tail size made no difference. What sets the time is the pair's current at 0.6 V, so the delay falls only as the pair widens. The candidate's kick MIMs helped because the clock edge lifts both inputs through them, which adds overdrive while the pair integrates.
+
+Every sizing that met 1.0 ns on the schematic did so by less than 0.1 ns, and the candidate's group lost 16 % between schematic and extracted netlist, so none of them would hold once drawn. Each also adds input capacitance and channel charge on the CAL node over the committed slice's 0.6/0.2 µm pair: a 6 µm pair gave 402 fF and CAL nodes 20 to 26 mV off their taps, against 200 fF and 2.5 mV, and the MIMs add their own 2 fF on each input. We found no sizing of an NMOS StrongARM that sees its input through a switch at 0.6 V, at 1.08 V and slow devices, that meets the three rows together. A preamplifier and a level-shifted input would change the plan, and neither was tried. The delay row and the comparator fault that depends on it stay in signoff/pending.
