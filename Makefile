@@ -42,6 +42,7 @@ build/spice/window_mux.spice: spice/window_mux.tcl
 include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/schematics.mk
 
 test: all
 	tclsh tests/run.tcl

@@ -110,7 +110,7 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 17
      - The cell schematics placed every device on a grid joined by labels, so they showed no circuit.
      - moderate
-     - Each cell is drawn as its topology. tap_switch, tap_switch_park, reference_switch and ladder_segment are, and tap_switch, tap_switch_park and ladder_segment were rendered and read. comparator, input_switch, sr_latch and clock_buffer were redrawn for the reworked slice, which did not land, so the committed cells of these four are not redrawn yet, and the comparator's picture for the datasheet is not made yet.
+     - Each cell is drawn as its topology. The comparator is its StrongARM stacked from tail to precharge, with the clock gate on its left and the two output buffers on its right. The input and reference switches show their transmission gates side by side with the idle ground, the input switch its select logic as a row of gates, and the latch its two NAND stacks as mirrored halves. The redraw left every netlist as it was. ``make schematics-png`` exports the comparator's schematic to doc/comparator.png.
      - Rendered schematics, read by eye; nothing in CI.
    * - 18
      - A ±2 LSB window drops a comparator just past it that would have been the closest choice for threshold j±2 in about 8% of instances.
