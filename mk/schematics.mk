@@ -11,4 +11,4 @@ $(SCHEMATIC_PNGS): doc/%.png: cells/%.sch
 	@mkdir -p build/doc $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -x -q \
 	  --tcl 'set undo_type memory; set dark_colorscheme 0' --svg --plotfile $(CURDIR)/build/doc/$*.svg $<
-	rsvg-convert -b white -w 1100 build/doc/$*.svg -o $@
+	rsvg-convert -b white -w 1600 build/doc/$*.svg -o $@
