@@ -28,15 +28,15 @@ C {lab_pin.sym} 40 80 0 0 {name=l2 sig_type=std_logic lab=CAL}
 C {lab_wire.sym} 560 -240 0 0 {name=l3 sig_type=std_logic lab=onb}
 C {lab_wire.sym} 560 200 0 0 {name=l4 sig_type=std_logic lab=on}
 C {lab_wire.sym} 600 -110 1 0 {name=l21 sig_type=std_logic lab=mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l=0.13u w="'width'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as="'width*0.34e-6'" ad="'width*0.34e-6'" ps="'2*width+0.68e-6'" pd="'2*width+0.68e-6'"}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 120 0 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 1 {name=M2 l=0.13u w="'width'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as="'width*0.34e-6'" ad="'width*0.34e-6'" ps="'2*width+0.68e-6'" pd="'2*width+0.68e-6'"}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=VDD}
-T {TG, graded width as in tap_switch} 40 110 0 0 0.15 0.15 {}
+T {TG, minimum NMOS and graded PMOS as in tap_switch} 40 110 0 0 0.15 0.15 {}
 N 600 -130 600 -90 {lab=mid}
 N 600 -30 600 40 {lab=onb}
 N 600 0 760 0 {lab=onb}

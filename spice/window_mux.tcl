@@ -7,10 +7,11 @@ if {[llength $argv] != 1} {
 }
 set output [lindex $argv 0]
 
-# TG resistance times width at ss, 1.08 V, 0 C, measured with .op near the final widths
+# PMOS resistance times width at ss, 1.08 V, 0 C (.op, 1 mV across); the TG's minimum NMOS
+# adds nothing there
 set resistance_width {
-    0.600 38.0
-    0.625 29.5
+    0.600 48.8
+    0.625 31.3
     0.650 21.5
     0.675 16.0
     0.700 12.4
