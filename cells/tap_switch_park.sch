@@ -32,7 +32,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 120 0 0 1 {name=l5 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 1 {name=M2 l=0.13u w="'width'" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 1 {name=M2 l=0.13u w="'width'" ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as="'width*0.34e-6'" ad="'width*0.34e-6'" ps="'2*width+0.68e-6'" pd="'2*width+0.68e-6'"}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=VDD}

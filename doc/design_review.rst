@@ -95,7 +95,7 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 14
      - The comparator misses 1.0 ns at ss_cold. Regeneration and the first output buffer take two thirds of the time, and the 48 kΩ input switch slows the kick recovery on top.
      - serious
-     - Comparator and output path to be reworked. A reworked slice (no output buffers, a 6 µm pair, kick-cancelling MIMs) gave 0.778 ns at ss_cold on the schematic and 0.900 ns on its extracted group, but its pair's channel charge lifted the CAL nodes 20 to 26 mV off their taps, so it did not land (doc/failures.rst, "Reworked slice: the pair's channel charge on the CAL node").
+     - Not fixed. A reworked slice (no output buffers, a 6 µm pair, kick MIMs) gave 0.778 ns at ss_cold on the schematic and 0.900 ns on its extracted group, but its pair's channel charge lifted the CAL nodes 20 to 26 mV off their taps and its input capacitance was 402 fF, so it did not land. A sweep of pair, tail and latch found no sizing that meets delay, input capacitance and the CAL path together (doc/failures.rst, "Input pair width against delay, input capacitance and kick at ss_cold").
      - ``delay`` row at every corner; it still fails at ss_cold and is listed in signoff/pending.
    * - 15
      - Input capacitance is 244 fF at ff_hot against 200 fF, and the plan's split cannot explain it.
