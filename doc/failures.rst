@@ -156,3 +156,12 @@ the same with the kick MIMs (the candidate)               0.778 ns          0.37
 A transient of the 2 µm case, cycle by cycle, put the regeneration nodes at mid-rail 0.61 to 0.66 ns after the group clock and the latch output 0.42 to 0.54 ns later. At 1.08 V and slow devices the cross-coupled pair's gates sit near threshold while the nodes pass mid-rail, so they fall slowly, and the NAND latch switches only once its input is well below mid-rail. A direct-drive latch (the set input's PMOS pulls Q up, an inverter of the reset input drives Q's NMOS down, a weak keeper holds the state) took 90 ps off. The tail size made no difference. What sets the time is the pair's current at 0.6 V, so the delay falls only as the pair widens. The candidate's kick MIMs helped because the clock edge lifts both inputs through them, which adds overdrive while the pair integrates.
 
 Every sizing that met 1.0 ns on the schematic did so by less than 0.1 ns, and the candidate's group lost 16 % between schematic and extracted netlist, so none of them would hold once drawn. Each also adds input capacitance and channel charge on the CAL node over the committed slice's 0.6/0.2 µm pair: a 6 µm pair gave 402 fF and CAL nodes 20 to 26 mV off their taps, against 200 fF and 2.5 mV, and the MIMs add their own 2 fF on each input. We found no sizing of an NMOS StrongARM that sees its input through a switch at 0.6 V, at 1.08 V and slow devices, that meets the three rows together. A preamplifier and a level-shifted input would change the plan, and neither was tried. The delay row and the comparator fault that depends on it stay in signoff/pending.
+
+Wide PMOS in one finger
+-----------------------
+
+With the top taps stiffened, the whole converter's CAL node still sat 3.5 to 3.6 mV off its tap at ss_cold, at tap 1 on the first step of the ramp, and groups 1 to 3 lagged their taps by up to 2.6 mV across their windows (adc bench, nominal devices and seeds 1 and 2). The node recovered from each clock edge's kick with a time constant near 1 ns where the switch and its load predicted about 0.3 ns.
+
+Cause: the kit's sg13_lv_pmos model loses current when one finger is wider than about 14 µm. An .op of a PMOS passing 0.6 V at tt with 1 mV across gives 19.2 kΩ·µm from 1 to 12 µm, 22.7 kΩ·µm at 16 µm and 158 kΩ·µm at 24.4 µm, while the same 24.4 µm in two or more fingers gives the expected 0.78 kΩ. The NMOS scales as it should. The tap switches at the bottom of the ladder were 13 to 19 µm in one finger, so their PMOS was modelled several times weaker than drawn. It went unnoticed at tt because the NMOS carried the low taps there, but at 1.08 V and slow devices the NMOS has over 900 kΩ·µm from 0.6 V up and only loads the node.
+
+Fix: every tap switch's PMOS is drawn in four fingers (at most 6.1 µm each), and its NMOS is a minimum 0.3 µm device, which carries nothing at ss_cold and no longer loads CAL with the full width. The PMOS widths follow the PMOS alone (48.8 kΩ·µm at 0.6 V, ss, 1.08 V, 0 °C). The cal_path bench then gives 1.49, 1.75 and 1.78 mV at tt, ss_cold and ss_hot for groups 3, 13 and 15 together (``signoff sim benches/crossings.toml cal_path``), where one finger and the full NMOS gave at most 2.31 mV. No other PMOS in the design is wider than 2 µm.
