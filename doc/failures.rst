@@ -83,7 +83,11 @@ layout/code_group.tcl draws the group with Magic's IHP technology. Several of it
 - The cap generator refuses MIMs under 2 µm, so small MIMs are drawn by hand with a TopMetal1 pad at least 1.64 µm wide (TM1.a) and Via4 kept 0.81 µm from any MIM.
 - ``plot pnm`` without a display draws only contacts, so the picture is rendered by KLayout.
 
-The group was drawn for a candidate slice (a comparator without output buffers, with a 6 µm pair and kick-cancelling MIMs, and a switch cell that holds both the input and reference switches). On that candidate's netlist it passed the kit's DRC, matched in LVS and gave 0.90 ns at ss_cold, 0.47 ns at tt and 0.28 ns at ff_hot in the delay bench on the extracted group, with a systematic offset of −5.6 mV at ss_cold against −0.4 mV on the schematic. With a 2 µm pair the extracted delay at ss_cold was 1.58 ns, because about 3 fF of fixed wiring on each regeneration node dominates small devices. The candidate slice did not reach the repository in this round (its input capacitance was not settled), so the drawn group does not match the committed slice and its configuration, layout/code_group.toml, is not run in CI yet.
+The group was drawn for a candidate slice (a comparator without output buffers, with a 6 µm pair and kick-cancelling MIMs, and a switch cell that holds both the input and reference switches). On that candidate's netlist it passed the kit's DRC, matched in LVS and gave 0.90 ns at ss_cold, 0.47 ns at tt and 0.28 ns at ff_hot in the delay bench on the extracted group, with a systematic offset of −5.6 mV at ss_cold against −0.4 mV on the schematic. With a 2 µm pair the extracted delay at ss_cold was 1.58 ns, because about 3 fF of fixed wiring on each regeneration node dominates small devices. The candidate slice did not reach the repository in this round (its input capacitance was not settled), and the drawing was then changed to the committed slice.
+
+The script now draws the committed slice device for device, as netlisted (236 MOS, all single fingers, the four rppd between two dummies and the two MIMs). signoff/code_group.toml, which CI runs, finds no DRC error, and LVS matches 242 devices and 22 ports. The first drawing put the trip of the extracted group 39.5 mV below its tap at tt, against 0.1 mV on the schematic. The extraction showed 1.0 fF from the comparator's internal clock track to op and 0.16 fF to on, because the clock track ran beside op's track only. The regeneration nodes now reach their tracks from the n side between two supply shields that span the core, the tail riser stands on the slice's axis and the clock riser outside op's track, and the trip sits 0.3 mV from the tap at tt and 0.1 mV at ff_hot.
+
+The extracted delay is 1.10 ns at tt and 0.66 ns at ff_hot (0.67 and 0.42 ns on the schematic), and at ss_cold the comparator gives no decision at 5 mV, as on the schematic. The extraction puts about 6.6 fF of wiring on each comparator's internal clock, 4.2 fF on each regeneration node and 2.8 fF on the tail. A third shield between on and op cost 50 ps at tt (1.15 ns), and a clock track cut back to its devices gained only 6 ps, so neither was kept. No device was resized for the delay.
 
 Co-simulation reports split mid-line
 ------------------------------------

@@ -109,7 +109,8 @@ proc rows::stub {net x ya yb} {
 # Rows are strings of columns. Even columns are diffusion {nNet pNet}, odd
 # ones gates {nGate nW nL pGate pW pL}; "-" leaves a side empty. Nets with a
 # track in the row's table get a metal2 stub to it; VSS and VDD diffusions
-# strap to their rail.
+# strap to their rail. pads gives the side (n or p) from which a net's shared
+# gate pads and its stubs from shared diffusions leave.
 proc rows::row {spec tracklist {pads {}}} {
     variable half
     variable height
@@ -187,6 +188,9 @@ proc rows::row {spec tracklist {pads {}}} {
             if {$nn eq $pn && [info exists track($nn)]} {
                 rect m1 [expr {$x - 0.105}] $mid(n) [expr {$x + 0.105}] $mid(p)
                 set from [expr {abs($track($nn) - $mid(n)) <= abs($track($nn) - $mid(p)) ? $mid(n) : $mid(p)}]
+                if {[info exists pad_side($nn)]} {
+                    set from [expr {$pad_side($nn) eq "p" ? $mid(p) : $mid(n)}]
+                }
                 via via1 $x $from
                 stub $nn $x $from $track($nn)
                 lappend reach($nn) $x

@@ -1,11 +1,13 @@
-# code group layout: Magic draws it from layout/*.tcl, layout/code_group.toml checks it (signoff run layout/code_group.toml)
+# code group layout: Magic draws it from layout/*.tcl, signoff/code_group.toml checks it
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT ?= klayout
-CODE_GROUP_CELLS := comparator sr_latch input_switch ladder_segment
+CODE_GROUP_CELLS := comparator sr_latch input_switch reference_switch ladder_segment
 
 .PHONY: layout layout-png
 
+# CI signs off the drawn group, so it is built with everything else
+all: layout
 
 layout: build/layout/code_group.gds build/layout/code_group.spice
 

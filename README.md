@@ -27,7 +27,7 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 
 ## Results
 
-All figures are from schematic netlists: the code group is drawn (layout/), but for a candidate slice that is not the committed one, so no bench simulates an extracted netlist yet. Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch. Every figure below comes from one whole `bash .ci/run` on a clean clone of the commit "Code group: a 7 x 7 um MIM on the CAL node; adc bench: one 1 mV staircase pass in deck 2, and 110 minutes for a run". The adc runs at tt seed 1 and ss_cold seed 2, which had stopped after deck 1 in that run on a log line split between ngspice's two output streams (doc/failures.rst), and the power figure, come from the whole `bash .ci/run` of the next commit, "power bench: TAP and PARK as the engine leaves them", whose other figures are the same. The input-capacitance figures come from the corrected cin bench (doc/failures.rst, "Input capacitance read from kick spikes"), run by `signoff sim signoff/adc4.toml cin` on the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends"; its CI run gave the same. That CI run also gave every other figure in the table again, unchanged.
+All figures in the table are from schematic netlists. The code group of the committed slice is drawn (layout/), and signoff/code_group.toml runs DRC, LVS and the delay bench on its extracted netlist (doc/failures.rst). Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch. Every figure below comes from one whole `bash .ci/run` on a clean clone of the commit "Code group: a 7 x 7 um MIM on the CAL node; adc bench: one 1 mV staircase pass in deck 2, and 110 minutes for a run". The adc runs at tt seed 1 and ss_cold seed 2, which had stopped after deck 1 in that run on a log line split between ngspice's two output streams (doc/failures.rst), and the power figure, come from the whole `bash .ci/run` of the next commit, "power bench: TAP and PARK as the engine leaves them", whose other figures are the same. The input-capacitance figures come from the corrected cin bench (doc/failures.rst, "Input capacitance read from kick spikes"), run by `signoff sim signoff/adc4.toml cin` on the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends"; its CI run gave the same. That CI run also gave every other figure in the table again, unchanged.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, devices | Status |
 |---|---|---|---|---|---|---|
