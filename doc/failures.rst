@@ -85,9 +85,13 @@ layout/code_group.tcl draws the group with Magic's IHP technology. Several of it
 
 The group was drawn for a candidate slice (a comparator without output buffers, with a 6 µm pair and kick-cancelling MIMs, and a switch cell that holds both the input and reference switches). On that candidate's netlist it passed the kit's DRC, matched in LVS and gave 0.90 ns at ss_cold, 0.47 ns at tt and 0.28 ns at ff_hot in the delay bench on the extracted group, with a systematic offset of −5.6 mV at ss_cold against −0.4 mV on the schematic. With a 2 µm pair the extracted delay at ss_cold was 1.58 ns, because about 3 fF of fixed wiring on each regeneration node dominates small devices. The candidate slice did not reach the repository in this round (its input capacitance was not settled), and the drawing was then changed to the committed slice.
 
-The script now draws the committed slice device for device, as netlisted (236 MOS, all single fingers, the four rppd between two dummies and the two MIMs). signoff/code_group.toml, which CI runs, finds no DRC error, and LVS matches 242 devices and 22 ports. The first drawing put the trip of the extracted group 39.5 mV below its tap at tt, against 0.1 mV on the schematic. The extraction showed 1.0 fF from the comparator's internal clock track to op and 0.16 fF to on, because the clock track ran beside op's track only. The regeneration nodes now reach their tracks from the n side between two supply shields that span the core, the tail riser stands on the slice's axis and the clock riser outside op's track, and the trip sits 0.3 mV from the tap at tt and 0.1 mV at ff_hot.
+The script now draws the committed slice device for device, as netlisted (236 MOS, all single fingers, the four rppd between two dummies and the two MIMs). signoff/code_group.toml, which CI runs, finds no DRC error, and LVS matches 242 devices and 22 ports. The first drawing put the trip of the extracted group 39.5 mV below its tap at tt, against 0.1 mV on the schematic. The extraction showed 1.0 fF from the comparator's internal clock track to op and 0.16 fF to on, because the clock track ran beside op's track only. The second drawing shielded both regeneration tracks with supply tracks, which put the trip 0.3 mV from the tap at tt.
 
-The extracted delay is 1.10 ns at tt and 0.66 ns at ff_hot (0.67 and 0.42 ns on the schematic), and at ss_cold the comparator gives no decision at 5 mV, as on the schematic. The extraction puts about 6.6 fF of wiring on each comparator's internal clock, 4.2 fF on each regeneration node and 2.8 fF on the tail. A third shield between on and op cost 50 ps at tt (1.15 ns), and a clock track cut back to its devices gained only 6 ps, so neither was kept. No device was resized for the delay.
+That drawing spread the comparator over two rows and gave 1.10 ns at tt on the extracted group. The delay bench was run on copies of its extracted netlist with the wiring capacitance of one node pair removed at a time. Removing it from on and op gave 0.76 ns, from bn and bp, xn and xp, or the internal clock about 1.01 ns each, from the outputs 1.06 ns and from the tail 1.07 ns. On that drawing a third shield between on and op had cost 50 ps, and a clock track cut back to its devices had gained only 6 ps.
+
+The StrongARM core is now one mirror-symmetric column on the slice's axis (layout/comparator.tcl). Its gates run across the column, with the tail device at the bottom, the pair on the tail's diffusion, the cross-coupled NMOS on xn and xp, and the cross-coupled and precharge PMOS above the well edge. Each regeneration node reaches the far half's gates and its own first inverter on a metal3 level of its own, and the clock comes down the axis. The column alone gave 0.90 ns at tt. Moving the two cross links 1 µm apart, the bn and bp tracks away from them and the clock track in row 3 away from CLK gave 0.82 ns. Pads for the tail device right beside it took 0.9 fF off the internal clock but no measurable time, and drawing the inverters 1 µm higher in the row, next to the well edge, gave 0.80 ns. The extraction now puts 2.4 fF of wiring on each regeneration node, 3.2 fF on the internal clock, 1.0 fF on bn and bp, 0.95 fF on xn and xp, and almost none on the tail.
+
+The extracted delay is 0.80 ns at tt and 0.48 ns at ff_hot (0.67 and 0.42 ns on the schematic), and the trip sits 0.1 mV from the tap at both. At ss_cold the comparator gives no decision at 5 mV, as on the schematic. No device was resized for the delay.
 
 Co-simulation reports split mid-line
 ------------------------------------

@@ -1,6 +1,7 @@
 # adc4 code group: four slices above their ladder segment and the threshold tap's MIM
 
 source [file join [file dirname [info script]] rows.tcl]
+source [file join [file dirname [info script]] comparator.tcl]
 load code_group -force
 
 # device sizes (um), as netlisted from cells/*.sch
@@ -11,19 +12,11 @@ set w_logic_n 0.15
 set w_logic_p 0.3
 set w_nor_p 0.6
 
-# comparator clock gate
+# comparator clock gate; the core's sizes are drawn in comparator.tcl
 set w_clock_n 0.3
 set w_clock_p 0.6
 set w_gate_n 0.3
 set w_gate_p 1.2
-set w_tail 1.0
-
-# comparator core
-set w_pair 0.6
-set l_pair 0.2
-set w_cross_n 0.5
-set w_cross_p 0.5
-set w_pre 0.3
 
 # comparator output inverters
 set w_first_n 0.15
@@ -55,7 +48,7 @@ set ladder_pitch 2.0
 set ladder_x [expr {$group_width / 2.0 - (5 * $ladder_pitch + 1.36) / 2.0}]
 
 # n-well edge of each row, above its tallest n-channel device
-set well_edge {2.25 2.75 3.25 3.2}
+set well_edge {2.25 2.75 2.75 3.2}
 
 # row frames: offsets from the slice origin, so that the switches, the core and the
 # latch are mirror images about one axis, 6 um into the slice
@@ -98,12 +91,12 @@ proc brk {} {
 }
 
 # Every slice: switch logic (row 0), the input switch's and the reference switch's
-# transmission gates (row 1), the comparator core between its output inverters (row 2),
-# the SR latch, the tail and the clock gate (row 3).
+# transmission gates (row 1), the comparator core between its inverters (row 2),
+# the SR latch and the clock gate (row 3).
 proc draw_slice {slice} {
-    global w_tg w_ground w_logic_n w_logic_p w_nor_p w_clock_n w_clock_p w_gate_n w_gate_p w_tail
-    global w_pair l_pair w_cross_n w_cross_p w_pre w_first_n w_first_p w_out_n w_out_p
-    global w_latch_n w_latch_p top_edge
+    global w_tg w_ground w_logic_n w_logic_p w_nor_p w_clock_n w_clock_p w_gate_n w_gate_p
+    global w_first_n w_first_p w_out_n w_out_p
+    global w_latch_n w_latch_p top_edge row_heights
     set x [slice_x $slice]
     set en EN$slice
     set q Q$slice
@@ -136,35 +129,39 @@ proc draw_slice {slice} {
     rows::join selvb [expr {$x + 5.0}]
     rows::join selg [expr {$x + 9.0}]
 
-    # row 2: output inverters, StrongARM core, output inverters, mirror-symmetric
-    # on and op reach their tracks from the n side between supply shields that span the
-    # core. The tail riser crosses both on the axis and the clock riser neither, because
-    # the first drawing coupled 1 fF of the clock track to op alone and put the extracted
-    # trip 40 mV below the tap.
-    set row [list \
-        {OUTN OUTN} [gate bn $w_out_n bn $w_out_p] {VSS VDD} [gate on $w_first_n on $w_first_p] {bn bn} [brk] \
-        {tail xn} [gate inp $w_pair ck $w_pre $l_pair] {xn VDD} [gate op $w_cross_n op $w_cross_p] {on on} \
-        [gate - 0 ck $w_pre] {- VDD} [gate - 0 ck $w_pre] \
-        {op op} [gate on $w_cross_n on $w_cross_p] {xp VDD} [gate inn $w_pair ck $w_pre $l_pair] {tail xp} [brk] \
-        {bp bp} [gate op $w_first_n op $w_first_p] {VSS VDD} [gate bp $w_out_n bp $w_out_p] {OUTP OUTP}]
-    place $slice 2 $row [list tail 0.5 inp 1.0 inn 1.0 bn 1.5 xn 1.5 xp 1.5 bp 1.5 VSS.2 2.0 on 2.5 \
-        op 3.5 VDD.3 4.0 ck 4.5 OUTN 5.0 OUTP 5.0 @inp 3.0 @inn 9.0 @ck {1.0 11.0} @OUTN 4.5 @OUTP 7.5 \
-        @VSS.2 {5.5 6.5} =VSS.2 {1.0 11.0} @VDD.3 6.0 =VDD.3 {1.0 11.0}] {on n op n}
-    rows::join inp [expr {$x + 3.5}]
-    rows::join inn [expr {$x + 8.5}]
+    # row 2: the StrongARM column on the slice's axis, each first inverter beside the node
+    # that drives it and the output inverter beyond. on and op cross to the far half on
+    # metal3 levels of their own, and the clock comes down the axis, because the first
+    # drawing coupled 1 fF of a clock track to op alone and put the trip 40 mV below the tap.
+    set axis [expr {$x + 6.0}]
+    core::draw $axis [row_y 2] 3.0
 
-    # row 3: SR latch, tail, clock gate
+    # The inverters sit 1 um higher than a plain row, next to the well edge, so that bn,
+    # bp and the first inverters' gates are short.
+    set rows::n_base 1.6
+    rows::frame [expr {$axis - 4.5}] [row_y 2] 0 [lindex $row_heights 2]
+    rows::row [list {OUTN OUTN} [gate bn $w_out_n bn $w_out_p] {VSS VDD} [gate on $w_first_n on $w_first_p] \
+        {bn bn}] [list bn 1.25 on $core::on_y OUTN 4.5 @OUTN 1.5]
+    rows::frame [expr {$axis + 2.5}] [row_y 2] 0 [lindex $row_heights 2]
+    rows::row [list {bp bp} [gate op $w_first_n op $w_first_p] {VSS VDD} [gate bp $w_out_n bp $w_out_p] \
+        {OUTP OUTP}] [list bp 1.25 op $core::op_y OUTP 4.5 @OUTP 0.5] {op p}
+    set rows::n_base 0.6
+    foreach net {inp inn} side {-1 1} {
+        set riser_x [expr {$axis + $side * $core::pad}]
+        rows::riser $riser_x [list [rows::track_y_at $net $riser_x] [expr {[row_y 2] + 1.47}]] $net
+    }
+
+    # row 3: SR latch, clock gate; two empty columns keep the clock gate under the PD riser
     set row [list \
         "$q VDD" [gate OUTN $w_latch_n OUTN $w_latch_p] "qs $q" [gate QN $w_latch_n QN $w_latch_p] {VSS VDD} \
         [gate $q $w_latch_n $q $w_latch_p] {qr QN} [gate OUTP $w_latch_n OUTP $w_latch_p] {QN VDD} [brk] \
-        {tail -} [gate ck $w_tail - 0] {VSS ck} [gate ckb $w_gate_n ckb $w_gate_p] {ck ckpd} \
+        {- -} [brk] {VSS ck} [gate ckb $w_gate_n ckb $w_gate_p] {ck ckpd} \
         [gate PD $w_gate_n PD $w_gate_p] {VSS VDD} [gate CLK $w_clock_n CLK $w_clock_p] {ckb ckb}]
-    place $slice 3 $row [list tail 0.5 PD 2.0 $q 2.5 ck 2.5 QN 3.0 ckb 3.0 CLK 4.0 OUTN 4.5 OUTP 4.5 \
-        @CLK [bus_span $slice 3] @tail 2.0] {OUTN p OUTP p}
-    rows::join tail [expr {$x + 6.0}]
-    rows::join ck [expr {$x + 11.0}]
-    rows::join OUTN [expr {$x + 4.5}]
-    rows::join OUTP [expr {$x + 7.5}]
+    place $slice 3 $row [list PD 2.0 $q 2.5 ck 1.5 QN 3.0 ckb 3.0 CLK 4.0 OUTN 4.5 OUTP 4.5 \
+        @CLK [bus_span $slice 3] @ck 2.0 @OUTN -1.0 @OUTP 5.0] {OUTN p OUTP p}
+    rows::riser $axis [list [expr {[row_y 2] + 0.9}] [expr {[row_y 2] + 3.975}] [rows::track_y_at ck $axis]] ck
+    rows::join OUTN [expr {$x + 3.0}]
+    rows::join OUTP [expr {$x + 9.0}]
     rows::join PD [expr {$x + 11.5}]
 
     # EN down to the switch logic, Q up to the top edge

@@ -12,7 +12,7 @@ all: layout
 layout: build/layout/code_group.gds build/layout/code_group.spice
 
 # Magic runs in a folder of its own, so that no stale .mag is read back.
-build/layout/code_group.gds: layout/code_group.tcl layout/rows.tcl
+build/layout/code_group.gds: layout/code_group.tcl layout/rows.tcl layout/comparator.tcl
 	rm -rf build/layout/magic
 	mkdir -p build/layout/magic
 	cd build/layout/magic && CODE_GROUP_GDS=../code_group.gds \
