@@ -1,16 +1,18 @@
-# code group layout: Magic draws it from layout/*.tcl, layout/code_group.toml checks it (signoff run layout/code_group.toml)
+# code group layout: Magic draws it from layout/*.tcl, signoff/code_group.toml checks it
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT ?= klayout
-CODE_GROUP_CELLS := comparator sr_latch input_switch ladder_segment
+CODE_GROUP_CELLS := comparator sr_latch input_switch reference_switch ladder_segment
 
 .PHONY: layout layout-png
 
+# CI signs off the drawn group, so it is built with everything else
+all: layout
 
 layout: build/layout/code_group.gds build/layout/code_group.spice
 
 # Magic runs in a folder of its own, so that no stale .mag is read back.
-build/layout/code_group.gds: layout/code_group.tcl layout/rows.tcl
+build/layout/code_group.gds: layout/code_group.tcl layout/rows.tcl layout/comparator.tcl
 	rm -rf build/layout/magic
 	mkdir -p build/layout/magic
 	cd build/layout/magic && CODE_GROUP_GDS=../code_group.gds \
