@@ -85,8 +85,8 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 12
      - The global CAL line cannot follow the ramp at ss_cold. Sixty-five tap switches and sixty comparators load it with about 450 fF behind switches of up to 48 kΩ, so it sat more than 32 mV off its tap at the decisions and the recorded taps misled the assignment.
      - fatal
-     - Each code group has its own CAL node behind a window mux of taps 4j−12 to 4j+12, with switch widths graded by level. PARK_LO and PARK_HI hold the window's end switch on while the ramp is outside it.
-     - cal_path bench (the windows of groups 3, 13 and 15, every slice calibrating: 1.6 mV at tt and 2.6 mV at ss_cold, nominal devices, and the crossings); the adc bench's ``cal_path_error_mv`` and ``cal_shift_lsb`` rows at every corner and seed.
+     - Each code group has its own CAL node behind a window mux of taps 4j−12 to 4j+12, with switch widths graded by level. PARK_LO and PARK_HI hold the window's end switch on while the ramp is outside it. Each tap switch's PMOS is in four fingers and its NMOS is minimum, and the taps from 40 up are sized for 0.8 kΩ against the comparators' kick.
+     - cal_path bench (the windows of groups 3, 13 and 15, every slice calibrating: 1.49 mV at tt and 1.75 mV at ss_cold, nominal devices, at most 1.99 mV at the crossings); the adc bench's ``cal_path_error_mv`` and ``cal_shift_lsb`` rows at every corner and seed.
    * - 13
      - A shift common to all thresholds is not harmless: threshold 1 has no group below it, so a 0.5 LSB shift raises the chance of no comparator within 0.35 LSB of it from 7% to 19% at σ = 0.7 LSB.
      - serious
