@@ -28,27 +28,34 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 
 ## Results
 
-All figures in the table are from schematic netlists. The code group of the committed slice is drawn (layout/), and signoff/code_group.toml runs DRC, LVS and the delay bench on its extracted netlist (doc/failures.rst). Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch. Every figure below comes from one whole `bash .ci/run` on a clean clone of the commit "Code group: a 7 x 7 um MIM on the CAL node; adc bench: one 1 mV staircase pass in deck 2, and 110 minutes for a run". The adc runs at tt seed 1 and ss_cold seed 2, which had stopped after deck 1 in that run on a log line split between ngspice's two output streams (doc/failures.rst), and the power figure, come from the whole `bash .ci/run` of the next commit, "power bench: TAP and PARK as the engine leaves them", whose other figures are the same. The input-capacitance figures come from the corrected cin bench (doc/failures.rst, "Input capacitance read from kick spikes"), run by `signoff sim signoff/adc4.toml cin` on the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends"; its CI run gave the same. That CI run also gave every other figure in the table again, unchanged.
+The table's figures are from schematic netlists, except the extracted delay of the drawn code group. The code group of the committed slice is drawn (layout/), and signoff/code_group.toml runs DRC, LVS and the delay bench on its extracted netlist. Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch.
+
+The adc figures come from `signoff sim signoff/adc4.toml adc --corner C --samples 2` at each corner on the commit "Tap switches: the PMOS in four fingers, since the kit's PMOS model loses current in one finger above 14 um". The delay, input-capacitance and power figures come from the CI run of the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends". Its comparator, slices and benches are the same as now, and the tap switches, which changed since, reach those benches only through parked CAL nodes. The extracted delay, DRC and LVS come from `signoff run signoff/code_group.toml` on the commit "Code group: the comparator's StrongARM core as one mirror-symmetric column with its inverters beside it".
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, devices | Status |
 |---|---|---|---|---|---|---|
 | Code errors, 16 conversions of a 47 MHz sine | 0 | 0 (nominal) | | | adc deck 1 | met |
 | Code errors, with mismatch | 0 | 0, 0 | 0, 1 | 0, 0 | adc, seeds 1 and 2 | open (ss_cold seed 2) |
 | Calibration cycles from reset release to CAL_DONE | 72 | 70, 70 | 70, 70 | 70, 70 | adc, seeds 1 and 2 | met |
-| Worst \|DNL\| after calibration | 0.7 LSB | 0.44, 0.45 | 0.41, 0.62 | 0.49, 0.58 | adc, seeds 1 and 2 | met |
+| Worst \|DNL\| after calibration | 0.7 LSB | 0.44, 0.45 | 0.41, 0.62 | 0.53, 0.58 | adc, seeds 1 and 2 | met |
 | Missing codes after calibration | 0 | 0, 0 | 0, 0 | 0, 0 | adc, seeds 1 and 2 | met |
-| Worst \|INL\| after calibration | 0.75 LSB | 0.2789, 0.3646 | 0.2299, 0.4973 | 0.3455, 0.4312 | adc, seeds 1 and 2 | met |
-| Mean calibration shift (own row) | ±0.1 LSB | 0.01733, 0.012 | 0.03333, 0.004 | -0.01467, 0.03867 | adc, seeds 1 and 2 | met |
-| CAL node error before a decision (own row) | 2.5 mV | 2.604, 2.465 | 4.367, 4.165 | 1.998, 1.951 | adc, seeds 1 and 2 | open |
-| \|DNL\| before calibration, first comparator of each group (not judged) |  | 1.75, 1 | 2, 0.75 | 1.25, 1 | adc, seeds 1 and 2 | printed |
-| Offset before calibration (not judged) |  | -0.875, 0.375 | -0.625, 0.125 | -1.125, 0.375 | adc, seeds 1 and 2 | printed |
-| Offset after calibration (not judged) |  | 0.355, 0.385 | 0.145, 0.185 | 0.315, 0.265 | adc, seeds 1 and 2 | printed |
-| Offset σ from recorded taps (not judged) |  | 0.7652, 0.8371 | 0.7625, 0.8001 | 0.8143, 0.9518 | adc, seeds 1 and 2 | printed |
-| Worst co-simulation lag (bounded at 50 ps) |  | 17.2, 14.13 | 12.58, 13.44 | 30.22, 36.73 | adc, seeds 1 and 2 | printed |
-| Comparator delay at 5 mV, 0.6 V end | 1.0 ns | 0.670 ns | no decision inside the clock-high phase | 0.420 ns | delay, nominal | open |
+| Worst \|INL\| after calibration | 0.75 LSB | 0.2773, 0.3606 | 0.2494, 0.6032 | 0.3631, 0.4688 | adc, seeds 1 and 2 | met |
+| Mean calibration shift (own row) | ±0.1 LSB | 0.02, -0.006667 | 0.02533, 0.006667 | -0.036, 0.001333 | adc, seeds 1 and 2 | met |
+| Mean calibration shift on nominal devices (not judged) | | 0.001333 | | -0.1267 | adc, nominal | printed |
+| CAL node error before a decision (own row) | 2.5 mV | 1.794, 1.816 | 2.224, 2.14 | 1.606, 1.664 | adc, seeds 1 and 2 | met |
+| \|DNL\| before calibration, first comparator of each group (not judged) |  | 1.75, 1 | 2, 1 | 1.5, 1 | adc, seeds 1 and 2 | printed |
+| Offset before calibration (not judged) |  | -0.875, 0.375 | -0.625, 0.125 | -0.875, 0.375 | adc, seeds 1 and 2 | printed |
+| Offset after calibration (not judged) |  | 0.355, 0.345 | 0.145, 0.185 | 0.315, 0.115 | adc, seeds 1 and 2 | printed |
+| Offset σ from recorded taps (not judged) |  | 0.7731, 0.8328 | 0.757, 0.8045 | 0.831, 0.947 | adc, seeds 1 and 2 | printed |
+| Worst co-simulation lag (bounded at 50 ps) |  | 22.22, 15.67 | 12.57, 14.18 | 34.25, 46.93 | adc, seeds 1 and 2 | printed |
+| Comparator delay at 5 mV, 0.6 V end | 1.0 ns | 0.670 ns | no decision inside the clock-high phase | 0.420 ns | delay, nominal, schematic | open |
+| Comparator delay at 5 mV, 0.6 V end, drawn code group | 1.0 ns | 0.798 ns | no decision inside the clock-high phase | 0.484 ns | delay, nominal, extracted | open |
+| DRC errors and LVS of the drawn code group | 0, match | 0, match (242 devices) | | | signoff/code_group.toml | met |
 | Input capacitance (worse of 0.6 and 1.0 V) | 200 fF | 166 fF | 165 fF | 169 fF | cin, nominal | met |
 | Input capacitance split at ff_hot, 0.6 V (not judged) | | | | bus 45 fF (drawn estimate), active slice 5.4 fF, idle slice 0.97 fF | cin, nominal | printed |
 | Analog plus encoder power at 400 MS/s | 4 mW | 2.28 mW | | | power, nominal | met |
 | SNDR at 47 MHz, on the model | 22 dB | | | | model not built | open |
 
-Run times, from the CI run (`bash .ci/run` on a clean clone, this machine) of the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends". Each run is one ngspice thread with all eight cores busy, so its wall time is about its CPU time: adc 2,597 to 2,812 s a run (of which ngspice reports 1,907 to 2,028 s of analysis for deck 1 and 662 to 763 s for deck 2), cin 338 to 382 s, delay 43 to 62 s, power 597 s, the comparator fault's run 78 s. The whole CI run took 2,986 s (50 minutes), make test included. The core has 5,138 transistors (4,834 in the first cut, 6,098 with the window muxes before the reference copy was slimmed). Deck 1 is the longest part of the adc run, and nearly all of its time is device evaluation.
+Run times, from the CI run (`bash .ci/run` on a clean clone, this machine) of the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends". Each run is one ngspice thread with all eight cores busy, so its wall time is about its CPU time: adc 2,597 to 2,812 s a run (of which ngspice reports 1,907 to 2,028 s of analysis for deck 1 and 662 to 763 s for deck 2), cin 338 to 382 s, delay 43 to 62 s, power 597 s, the comparator fault's run 78 s. The whole CI run took 2,986 s (50 minutes), make test included. The core has 5,138 transistors (4,834 in the first cut, 6,098 with the window muxes before the reference copy was slimmed). Deck 1 is the longest part of the adc run, and nearly all of its time is device evaluation. The code group's configuration (`signoff run signoff/code_group.toml`: DRC, LVS, extraction, the delay bench at three corners and the layout fault) took 180 s of wall time on two cores outside CI.
+
+The mean calibration shift on nominal devices at ff_hot, −0.127 LSB, lies outside the row's ±0.1 LSB. The row judges seeds 1 and 2, where the shift is −0.036 and 0.001 LSB, and the nominal figure is printed so that the systematic part of the shift stays in view. Its cause has not been traced.
