@@ -141,7 +141,7 @@ The whole converter's ``cal_path_error`` misses 2.5 mV at ss_cold (4.4 mV, group
 
 Trial: the switches of taps 40 to 64 sized for 0.8 kΩ at ss_cold instead of 2 kΩ (spice/window_mux.tcl, 3.9 to 6.2 µm). The cal_path bench then gave at most 2.31 mV at tt, ss_cold and all five crossings, groups 13 and 15 at most 1.0 mV. The adc bench gave, with seeds 1 and 2 at tt and seed 1 and nominal devices at ss_cold and ff_hot: ``cal_path_error`` 1.34 and 1.36 mV at tt, 1.31 mV at ff_hot, but 3.60 mV at ss_cold seed 1 (3.51 mV nominal), now at tap 1 at the bottom of the ladder; no code errors, DNL at most 0.49 LSB and INL at most 0.36 LSB. The nominal run at ff_hot put ``cal_shift`` at −0.100 LSB, on the row's limit (that row judges seeds 1 and 2 only, where it was −0.015 at ff_hot seed 1). The second seeds at ss_cold and ff_hot had not finished when this round closed, so the trial did not land.
 
-Still open: the bottom taps at ss_cold, where the 2 kΩ switches are already 19 µm wide, and the mean shift that the stiffer top pulls towards −0.1 LSB at ff_hot.
+The second seeds gave 3.56 mV at ss_cold (again at tap 1) and 1.31 mV at ff_hot, with 1 code error at ss_cold seed 2 as before. The stiffer top switches then landed together with the fix in "Wide PMOS in one finger", which cured the bottom taps. The mean shift on nominal devices at ff_hot is −0.127 LSB with both changes, and the judged seeds stay within ±0.04 LSB.
 
 Input pair width against delay, input capacitance and kick at ss_cold
 ----------------------------------------------------------------------
@@ -172,4 +172,4 @@ With the top taps stiffened, the whole converter's CAL node still sat 3.5 to 3.6
 
 Cause: the kit's sg13_lv_pmos model loses current when one finger is wider than about 14 µm. An .op of a PMOS passing 0.6 V at tt with 1 mV across gives 19.2 kΩ·µm from 1 to 12 µm, 22.7 kΩ·µm at 16 µm and 158 kΩ·µm at 24.4 µm, while the same 24.4 µm in two or more fingers gives the expected 0.78 kΩ. The NMOS scales as it should. The tap switches at the bottom of the ladder were 13 to 19 µm in one finger, so their PMOS was modelled several times weaker than drawn. It went unnoticed at tt because the NMOS carried the low taps there, but at 1.08 V and slow devices the NMOS has over 900 kΩ·µm from 0.6 V up and only loads the node.
 
-Fix: every tap switch's PMOS is drawn in four fingers (at most 6.1 µm each), and its NMOS is a minimum 0.3 µm device, which carries nothing at ss_cold and no longer loads CAL with the full width. The PMOS widths follow the PMOS alone (48.8 kΩ·µm at 0.6 V, ss, 1.08 V, 0 °C). The cal_path bench then gives 1.49, 1.75 and 1.78 mV at tt, ss_cold and ss_hot for groups 3, 13 and 15 together (``signoff sim benches/crossings.toml cal_path``), where one finger and the full NMOS gave at most 2.31 mV. No other PMOS in the design is wider than 2 µm.
+Fix: every tap switch's PMOS is in four fingers (at most 6.1 µm each), and its NMOS is a minimum 0.3 µm device, which carries nothing at ss_cold and no longer loads CAL with the full width. The PMOS widths follow the PMOS alone (48.8 kΩ·µm at 0.6 V, ss, 1.08 V, 0 °C). The cal_path bench then gives 1.49, 1.75 and 1.78 mV at tt, ss_cold and ss_hot for groups 3, 13 and 15 together (``signoff sim benches/crossings.toml cal_path``), where one finger and the full NMOS gave at most 2.31 mV. No other PMOS in the design is wider than 2 µm. The adc bench (``signoff sim signoff/adc4.toml adc --samples 2``) then gave ``cal_path_error`` of 1.79 and 1.82 mV at tt, 2.22 and 2.14 mV at ss_cold and 1.61 and 1.66 mV at ff_hot (seeds 1 and 2), so the row is met.
