@@ -24,6 +24,8 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 | `bash .ci/run` | CI: installs what is missing, runs `make test`, prints signoff/pending, then `signoff run` on every configuration in signoff/ |
 | `make run` | the whole converter at tt with the logic, one adc bench run |
 | `make crossings` | the delay, input-capacitance and CAL-path benches at the crossing corners (slow and hot, fast and cold, fast and hot at low supply, passives against devices), outside CI; results in doc/corners.rst |
+| `make layout` | draws the code group with Magic (layout/code_group.tcl, layout/comparator.tcl) into build/layout/code_group.gds, with the LVS netlist beside it; part of `all` |
+| `make layout-png` | renders the drawn group to doc/code_group.png with KLayout |
 | `make schematics-png` | the comparator's schematic as doc/comparator.png, through xschem's SVG export and `rsvg-convert` (Debian's librsvg2-bin), outside `all` and CI |
 
 ## Results
