@@ -45,7 +45,7 @@ Rclk clk_src clk 50
 Vsin vin_src 0 sin({(vrefp + vrefn)/2} {(vrefp - vrefn)/2} 47e6 0)
 Rin vin_src vin 50
 
-.option method=gear klu
+.option method=gear klu reltol=1e-4
 .control
 set num_threads=1
 tran 0.25n 52.5n

@@ -16,7 +16,7 @@ fast, slow passives       1.32 V  85 °C  ff    wcs   ff_hot_wcs
 Results
 -------
 
-Nominal devices, one run each. The delay column is from the first ``make crossings`` (18 minutes of wall time on five cores, 79 CPU-minutes for all three benches). The comparator has not changed since, and the tap switches, which changed later, reach that bench only through the parked CAL node. The cin column is from a second run, after the cin bench was corrected (doc/failures.rst, "Input capacitance read from kick spikes"). The CAL-path column is from a third run with the present tap switches (PMOS in four fingers, minimum NMOS, taps 40 to 64 sized for 0.8 kΩ), by ``signoff sim benches/crossings.toml cal_path --corner C`` as ``make crossings`` calls it.
+Nominal devices, one run each. The delay column is from the first ``make crossings`` (18 minutes of wall time on five cores, 79 CPU-minutes for all three benches). The comparator has not changed since, but the tap switches have, and they reach that bench through the parked CAL node and its off switch. At ss_cold that change moved the delay bench from no decision to 1.60 ns, so the slow crossings may have moved as well. They were not rerun. The cin column is from a second run, after the cin bench was corrected (doc/failures.rst, "Input capacitance read from kick spikes"). The CAL-path column is from a third run with the present tap switches (PMOS in four fingers, minimum NMOS, taps 40 to 64 sized for 0.8 kΩ), by ``signoff sim benches/crossings.toml cal_path --corner C`` as ``make crossings`` calls it.
 
 ===========  ========  ==============  ==========  ===================================
 Corner       delay     clock to Q min  cin         CAL-node error (groups 3, 13, 15)

@@ -173,3 +173,10 @@ With the top taps stiffened, the whole converter's CAL node still sat 3.5 to 3.6
 Cause: the kit's sg13_lv_pmos model loses current when one finger is wider than about 14 µm. An .op of a PMOS passing 0.6 V at tt with 1 mV across gives 19.2 kΩ·µm from 1 to 12 µm, 22.7 kΩ·µm at 16 µm and 158 kΩ·µm at 24.4 µm, while the same 24.4 µm in two or more fingers gives the expected 0.78 kΩ. The NMOS scales as it should. The tap switches at the bottom of the ladder were 13 to 19 µm in one finger, so their PMOS was modelled several times weaker than drawn. It went unnoticed at tt because the NMOS carried the low taps there, but at 1.08 V and slow devices the NMOS has over 900 kΩ·µm from 0.6 V up and only loads the node.
 
 Fix: every tap switch's PMOS is in four fingers (at most 6.1 µm each), and its NMOS is a minimum 0.3 µm device, which carries nothing at ss_cold and no longer loads CAL with the full width. The PMOS widths follow the PMOS alone (48.8 kΩ·µm at 0.6 V, ss, 1.08 V, 0 °C). The cal_path bench then gives 1.49, 1.75 and 1.78 mV at tt, ss_cold and ss_hot for groups 3, 13 and 15 together (``signoff sim benches/crossings.toml cal_path``), where one finger and the full NMOS gave at most 2.31 mV. No other PMOS in the design is wider than 2 µm. The adc bench (``signoff sim signoff/adc4.toml adc --samples 2``) then gave ``cal_path_error`` of 1.79 and 1.82 mV at tt, 2.22 and 2.14 mV at ss_cold and 1.61 and 1.66 mV at ff_hot (seeds 1 and 2), so the row is met.
+
+Power bench stopped on a time step at the input
+-----------------------------------------------
+
+In the CI run after the tap switches were fingered, the power bench stopped at 3.01 ns with "Timestep too small" at the input node ``vin``, so the power row had no value. The same deck without KLU stopped at the same instant. The bench had run at ngspice's default relative tolerance, while every other transistor bench uses 1e-4, as the kit's devices often need.
+
+Fix: the power bench runs with ``reltol=1e-4`` as well. Why the tap switches moved the failure into this deck was not traced; they stay static in it, with TAP64 and the PARK lines tied as the engine leaves them.

@@ -32,7 +32,7 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 
 The table's figures are from schematic netlists, except the extracted delay of the drawn code group. The code group of the committed slice is drawn (layout/), and signoff/code_group.toml runs DRC, LVS and the delay bench on its extracted netlist. Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch.
 
-The adc figures come from `signoff sim signoff/adc4.toml adc --corner C --samples 2` at each corner on the commit "Tap switches: the PMOS in four fingers, since the kit's PMOS model loses current in one finger above 14 um". The delay, input-capacitance and power figures come from the CI run of the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends". Its comparator, slices and benches are the same as now, and the tap switches, which changed since, reach those benches only through parked CAL nodes. The extracted delay, DRC and LVS come from `signoff run signoff/code_group.toml` on the commit "Code group: the comparator's StrongARM core as one mirror-symmetric column with its inverters beside it".
+Every figure below except power comes from one whole `bash .ci/run` on a clean clone of the commit "README: the layout targets" (adc4 and the drawn code group). In that run the power bench stopped on a time step too small at the input node (doc/failures.rst, "Power bench stopped on a time step at the input"), so the power figure comes from `signoff sim signoff/adc4.toml power --corner tt` on the commit that mended it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, devices | Status |
 |---|---|---|---|---|---|---|
@@ -50,11 +50,11 @@ The adc figures come from `signoff sim signoff/adc4.toml adc --corner C --sample
 | Offset after calibration (not judged) |  | 0.355, 0.345 | 0.145, 0.185 | 0.315, 0.115 | adc, seeds 1 and 2 | printed |
 | Offset σ from recorded taps (not judged) |  | 0.7731, 0.8328 | 0.757, 0.8045 | 0.831, 0.947 | adc, seeds 1 and 2 | printed |
 | Worst co-simulation lag (bounded at 50 ps) |  | 22.22, 15.67 | 12.57, 14.18 | 34.25, 46.93 | adc, seeds 1 and 2 | printed |
-| Comparator delay at 5 mV, 0.6 V end | 1.0 ns | 0.670 ns | no decision inside the clock-high phase | 0.420 ns | delay, nominal, schematic | open |
-| Comparator delay at 5 mV, 0.6 V end, drawn code group | 1.0 ns | 0.798 ns | no decision inside the clock-high phase | 0.484 ns | delay, nominal, extracted | open |
+| Comparator delay at 5 mV, 0.6 V end | 1.0 ns | 0.670 ns | 1.603 ns | 0.414 ns | delay, nominal, schematic | open |
+| Comparator delay at 5 mV, 0.6 V end, drawn code group | 1.0 ns | 0.798 ns | no decision inside the clock-high phase | 0.482 ns | delay, nominal, extracted | open |
 | DRC errors and LVS of the drawn code group | 0, match | 0, match (242 devices) | | | signoff/code_group.toml | met |
 | Input capacitance (worse of 0.6 and 1.0 V) | 200 fF | 166 fF | 165 fF | 169 fF | cin, nominal | met |
-| Input capacitance split at ff_hot, 0.6 V (not judged) | | | | bus 45 fF (drawn estimate), active slice 5.4 fF, idle slice 0.97 fF | cin, nominal | printed |
+| Input capacitance split at ff_hot, 0.6 V (not judged) | | | | bus 45 fF (drawn estimate), active slice 5.39 fF, idle slice 0.97 fF | cin, nominal | printed |
 | Analog plus encoder power at 400 MS/s | 4 mW | 2.28 mW | | | power, nominal | met |
 | SNDR at 47 MHz, on the model | 22 dB | | | | model not built | open |
 
