@@ -179,4 +179,4 @@ Power bench stopped on a time step at the input
 
 In the CI run after the tap switches were fingered, the power bench stopped at 3.01 ns with "Timestep too small" at the input node ``vin``, so the power row had no value. The same deck without KLU stopped at the same instant. The bench had run at ngspice's default relative tolerance, while every other transistor bench uses 1e-4, as the kit's devices often need.
 
-Fix: the power bench runs with ``reltol=1e-4`` as well. Why the tap switches moved the failure into this deck was not traced; they stay static in it, with TAP64 and the PARK lines tied as the engine leaves them.
+Fix: the power bench runs with ``reltol=1e-4`` as well. It then ran to its end and gave 2.26 mW at tt (``signoff sim signoff/adc4.toml power --corner tt``). Why the tap switches moved the failure into this deck was not traced; they stay static in it, with TAP64 and the PARK lines tied as the engine leaves them.

@@ -32,7 +32,7 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 
 The table's figures are from schematic netlists, except the extracted delay of the drawn code group. The code group of the committed slice is drawn (layout/), and signoff/code_group.toml runs DRC, LVS and the delay bench on its extracted netlist. Corners: tt (1.20 V, 27 °C), ss_cold (1.08 V, 0 °C, slow devices, worst-case passives), ff_hot (1.32 V, 85 °C, fast devices, best-case passives). Seeds 1 and 2 draw the kit's mismatch models, and "nominal" means no mismatch.
 
-Every figure below except power comes from one whole `bash .ci/run` on a clean clone of the commit "README: the layout targets" (adc4 and the drawn code group). In that run the power bench stopped on a time step too small at the input node (doc/failures.rst, "Power bench stopped on a time step at the input"), so the power figure comes from `signoff sim signoff/adc4.toml power --corner tt` on the commit that mended it.
+Every figure below except power comes from one whole `bash .ci/run` on a clean clone of the commit "README: the layout targets" (adc4 and the drawn code group). In that run the power bench stopped on a time step too small at the input node (doc/failures.rst, "Power bench stopped on a time step at the input"), so the power figure comes from `signoff sim signoff/adc4.toml power --corner tt` on the commit "Power bench at reltol 1e-4, since it stopped on a time step at the input" (2.26 mW, of which 0.19 mW in the ladder).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, devices | Status |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Every figure below except power comes from one whole `bash .ci/run` on a clean c
 | DRC errors and LVS of the drawn code group | 0, match | 0, match (242 devices) | | | signoff/code_group.toml | met |
 | Input capacitance (worse of 0.6 and 1.0 V) | 200 fF | 166 fF | 165 fF | 169 fF | cin, nominal | met |
 | Input capacitance split at ff_hot, 0.6 V (not judged) | | | | bus 45 fF (drawn estimate), active slice 5.39 fF, idle slice 0.97 fF | cin, nominal | printed |
-| Analog plus encoder power at 400 MS/s | 4 mW | 2.28 mW | | | power, nominal | met |
+| Analog plus encoder power at 400 MS/s | 4 mW | 2.26 mW | | | power, nominal | met |
 | SNDR at 47 MHz, on the model | 22 dB | | | | model not built | open |
 
 Run times, from the CI run (`bash .ci/run` on a clean clone, this machine) of the commit "cin bench: charge from the simulator's own integration, outward steps and quiet window ends". Each run is one ngspice thread with all eight cores busy, so its wall time is about its CPU time: adc 2,597 to 2,812 s a run (of which ngspice reports 1,907 to 2,028 s of analysis for deck 1 and 662 to 763 s for deck 2), cin 338 to 382 s, delay 43 to 62 s, power 597 s, the comparator fault's run 78 s. The whole CI run took 2,986 s (50 minutes), make test included. The core has 5,138 transistors (4,834 in the first cut, 6,098 with the window muxes before the reference copy was slimmed). Deck 1 is the longest part of the adc run, and nearly all of its time is device evaluation. The code group's configuration (`signoff run signoff/code_group.toml`: DRC, LVS, extraction, the delay bench at three corners and the layout fault) took 180 s of wall time on two cores outside CI.
