@@ -26,7 +26,7 @@ LOGIC_GATE_PORTS := CLK RST_N $(foreach i,$(shell seq 0 59),q$(i)) $(foreach i,$
 # closing-line check: the last `N passed, N failed` line of a log must report no failure
 logic_closing_ok = grep -E '^[0-9]+ passed, [0-9]+ failed$$' $(1) | tail -n 1 | grep -Eq '^[0-9]+ passed, 0 failed$$'
 
-.PHONY: logic-test cosim cosim-smoke encoder-spice encoder-spice-check logic-clean
+.PHONY: model-logic logic-test cosim cosim-smoke encoder-spice encoder-spice-check logic-clean
 
 # testbenches
 logic-test: $(LOGIC_VVPS)
@@ -52,6 +52,13 @@ cosim: $(LOGIC_BUILD)/adc4_logic.vvp
 $(LOGIC_BUILD)/adc4_logic.vvp: $(LOGIC_ROOT)/benches/cosim/adc4_logic_cosim.sv $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -s adc4_logic_cosim -o $@ $^
+
+# the model's sine bench
+model-logic: $(LOGIC_BUILD)/tb_model.vvp
+
+$(LOGIC_BUILD)/tb_model.vvp: $(LOGIC_ROOT)/benches/model/tb_model.sv $(LOGIC_ROOT)/model/adc4_model.sv $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -s tb_model -o $@ $^
 
 # The smoke deck names the model by a path relative to the repository root.
 cosim-smoke: $(LOGIC_BUILD)/adc4_logic.vvp

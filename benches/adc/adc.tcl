@@ -4,6 +4,9 @@ set root [pwd]
 source [file join $root meas adc4meas.tcl]
 namespace import ::adc4meas::trip_figures
 source [file join $root benches adc decks.tcl]
+source [file join $root benches adc runs.tcl]
+source [file join $root benches model blocks.tcl]
+source [file join $root benches model model_lib.tcl]
 
 proc env_value {name} {
     if {![info exists ::env($name)]} {
@@ -18,105 +21,17 @@ set refp [env_value SIGNOFF_VREFP]
 set refn [env_value SIGNOFF_VREFN]
 set lsb [expr {($refp - $refn) / 16.0}]
 set vvp [file join $root build logic adc4_logic.vvp]
-if {![file exists $vvp]} {
-    error "$vvp is missing: run make first"
+set model_vvp [file join $root build logic tb_model.vvp]
+foreach path [list $vvp $model_vvp] {
+    if {![file exists $path]} {
+        error "$path is missing: run make first"
+    }
 }
 
 # timing of both decks
 set period 2.5e-9
 set release_edge 3
 set latency 3
-
-# run one deck; any simulator error fails it, and the co-simulation lag is bounded
-set cosim_lag_bound_ps 50.0
-# The two streams go to separate files: written to one, d_cosim's three-line reports on stderr
-# and the Icarus shim's lines on stdout interleaved in the middle of a line.
-proc run_deck {dir name} {
-    set log [file join $dir $name.log]
-    set errors [file join $dir $name.err]
-    if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2> $errors} message]} {
-        error "ngspice failed on $name: $message (see $log and $errors)"
-    }
-    set count 0
-    set lag 0.0
-    foreach path [list $log $errors] {
-        if {[catch {::adc4meas::simulator_log [read_text $path]} scan]} {
-            error "ngspice log of $name: $scan (see $path)"
-        }
-        incr count [dict get $scan cosim_reports]
-        set lag [expr {max($lag, [dict get $scan cosim_lag_max_ps])}]
-    }
-    if {$lag > $::cosim_lag_bound_ps} {
-        error "the logic ran $lag ps ahead of the analog time in $name, more than $::cosim_lag_bound_ps ps (see $log and $errors)"
-    }
-    return [dict create cosim_reports $count cosim_lag_max_ps $lag]
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# columns of a wrdata file written with one time scale and vector names
-proc read_table {path} {
-    set channel [open $path r]
-    set names {}
-    foreach name [string tolower [gets $channel]] {
-        lappend names [regsub {^v\((.*)\)$} $name {\1}]
-    }
-    set rows {}
-    while {[gets $channel line] >= 0} {
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != [llength $names]} {
-            close $channel
-            error "$path: a row has [llength $line] columns, the header [llength $names]"
-        }
-        lappend rows $line
-    }
-    close $channel
-    if {[llength $rows] < 10} {
-        error "$path holds [llength $rows] rows: the run ended early"
-    }
-    set table [dict create]
-    set column 0
-    foreach name $names {
-        set values {}
-        foreach row $rows {
-            set value [lindex $row $column]
-            if {![string is double -strict $value]} {
-                error "$path: '$value' is not a number in column $name"
-            }
-            lappend values $value
-        }
-        dict set table $name $values
-        incr column
-    }
-    return $table
-}
-
-# value of a column at time t, linear between grid points
-proc sample {table name t} {
-    if {![dict exists $table $name]} {
-        error "no column $name in the simulation output"
-    }
-    set times [dict get $table time]
-    set values [dict get $table $name]
-    set last [expr {[llength $times] - 1}]
-    if {$t < [lindex $times 0] || $t > [lindex $times $last]} {
-        error "time $t lies outside the simulated interval"
-    }
-    set step [expr {([lindex $times $last] - [lindex $times 0]) / double($last)}]
-    set index [expr {min($last - 1, int(($t - [lindex $times 0]) / $step))}]
-    while {$index > 0 && [lindex $times $index] > $t} { incr index -1 }
-    while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $t} { incr index }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times [expr {$index + 1}]]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values [expr {$index + 1}]]
-    return [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}]
-}
 
 proc high {table name t} {
     return [expr {[sample $table $name $t] > $::vdd / 2.0}]
@@ -382,6 +297,62 @@ set index 1
 foreach value [lsort -real $trips] {
     puts $channel "trip $index $value"
     incr index
+}
+puts $channel "end"
+close $channel
+
+# The model of this instance, from its own block benches and calibrated by the engine, against
+# the transistors' DNL from deck 2. The devices are silent in a transient, so the model runs
+# without its noise here.
+set figures [::adc4model::block_figures $dir $root $vdd $refn $refp]
+dict set figures noise 0.0
+set params [file join $dir model_params.txt]
+::adc4model::write_params $params $figures
+set model_run [::adc4model::run $model_vvp $params 1 0 0 [file join $dir model_calibration.txt]]
+set model_en [dict get $model_run en]
+set model_trips [::adc4model::conversion_trips $figures $model_en]
+if {[llength $model_trips] != 15} {
+    error "the model's calibration enabled [llength $model_trips] comparators"
+}
+set model [trip_figures $refn $refp $model_trips]
+set same 0
+foreach k $assigned {
+    if {[lindex $model_en $k]} { incr same }
+}
+set difference 0.0
+foreach ours [dict get $model dnl] theirs [dict get $after dnl] {
+    set difference [expr {max($difference, abs($ours - $theirs))}]
+}
+puts "model_dnl_lsb = [format %.4g [dict get $model dnl_lsb]]"
+puts "model_inl_lsb = [format %.4g [dict get $model inl_lsb]]"
+puts "model_same_assignment = $same"
+puts "model_dnl_error_lsb = [format %.4g $difference]"
+
+# per-code figures for the datasheet's plots
+set channel [open [file join $dir linearity.txt] w]
+puts $channel "# adc bench: DNL and INL by code after calibration (deck 2), before calibration (first"
+puts $channel "# comparator of each group, recorded taps), of the model, and offsets in LSB"
+foreach {name figures} [list after $after before $before model $model] {
+    set code 1
+    foreach value [dict get $figures dnl] {
+        puts $channel "dnl_$name $code $value"
+        incr code
+    }
+    set code 1
+    foreach value [dict get $figures inl] {
+        puts $channel "inl_$name $code $value"
+        incr code
+    }
+}
+set k 0
+foreach volts [tap_voltages [lsort -integer [concat [dict keys $trip_tap] [dict keys $outside_window]]]] {
+    puts $channel "offset_before $k [expr {($volts - $refn) / $lsb - ($k / 4 + 1)}]"
+    incr k
+}
+set threshold 1
+foreach value [lsort -real $trips] {
+    puts $channel "offset_after $threshold [expr {($value - $refn) / $lsb - $threshold}]"
+    incr threshold
 }
 puts $channel "end"
 close $channel
