@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 .PHONY: all netlists test run signoff clean
-all: netlists cosim encoder-spice
+all: netlists cosim encoder-spice logic-bench
 
 netlists: $(NETLISTS) build/spice/window_mux.spice
 

@@ -109,3 +109,14 @@ encoder-spice-check: $(LOGIC_SPICE)/encoder_gates.spice
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD) $(LOGIC_SPICE)/encoder_gates* $(LOGIC_SPICE)/sg13g2_blackbox.v
+
+# logic bench and reset test (benches/logic/run.tcl compiles its own copies in its run folder)
+LOGIC_BENCHES := $(LOGIC_BUILD)/tb_logic.vvp $(LOGIC_BUILD)/tb_reset.vvp
+
+.PHONY: logic-bench
+logic-bench: $(LOGIC_BENCHES)
+
+$(LOGIC_BENCHES): $(LOGIC_BUILD)/%.vvp: $(LOGIC_ROOT)/benches/logic/%.sv $(LOGIC_ROOT)/model/adc4_model.sv \
+                  $(LOGIC_TESTS_DIR)/reference.svh $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -I $(LOGIC_TESTS_DIR) -s $* -o $@ $< $(LOGIC_ROOT)/model/adc4_model.sv $(LOGIC_RTL)
