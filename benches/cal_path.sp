@@ -276,10 +276,13 @@ let select_rise_ps = trise*1e12
 echo "select_rise_ps = $&select_rise_ps"
 
 * Each CAL node less its selected tap at the clock source's edge, just before the slices decide,
-* as the adc bench takes it: tap k is decided on edge k + 3 up to tap 24 and on edge k - 12 from
-* tap 40. A failed meas keeps its old value, so each one starts from -1.
+* as the adc bench takes it, worst and signed mean over the window: tap k is decided on edge k + 3
+* up to tap 24 and on edge k - 12 from tap 40. A failed meas keeps its old value, so each one
+* starts from -1.
 let worst3 = 0
 let signed3 = 0
+let sum3 = 0
+let count3 = 0
 let worst_tap3 = -1
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   let tdecide = ($tap + 3)*tper
@@ -293,6 +296,8 @@ foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   end
   let error_mv = (vcal - vtap)*1000
   echo "group 3 tap $tap: $&error_mv mV"
+  let sum3 = sum3 + error_mv
+  let count3 = count3 + 1
   if abs(error_mv) > worst3
     let worst3 = abs(error_mv)
     let signed3 = error_mv
@@ -303,8 +308,12 @@ let cal_path_error_3_mv = worst3
 echo "cal_path_error_3_mv = $&cal_path_error_3_mv"
 echo "cal_path_error_3_signed_mv = $&signed3"
 echo "cal_path_error_3_tap = $&worst_tap3"
+let cal_error_g3_mv = sum3/count3
+echo "cal_error_g3_mv = $&cal_error_g3_mv"
 let worst13 = 0
 let signed13 = 0
+let sum13 = 0
+let count13 = 0
 let worst_tap13 = -1
 foreach tap 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64
   let tdecide = ($tap - 12)*tper
@@ -318,6 +327,8 @@ foreach tap 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62
   end
   let error_mv = (vcal - vtap)*1000
   echo "group 13 tap $tap: $&error_mv mV"
+  let sum13 = sum13 + error_mv
+  let count13 = count13 + 1
   if abs(error_mv) > worst13
     let worst13 = abs(error_mv)
     let signed13 = error_mv
@@ -328,8 +339,12 @@ let cal_path_error_13_mv = worst13
 echo "cal_path_error_13_mv = $&cal_path_error_13_mv"
 echo "cal_path_error_13_signed_mv = $&signed13"
 echo "cal_path_error_13_tap = $&worst_tap13"
+let cal_error_g13_mv = sum13/count13
+echo "cal_error_g13_mv = $&cal_error_g13_mv"
 let worst15 = 0
 let signed15 = 0
+let sum15 = 0
+let count15 = 0
 let worst_tap15 = -1
 foreach tap 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64
   let tdecide = ($tap - 12)*tper
@@ -343,6 +358,8 @@ foreach tap 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64
   end
   let error_mv = (vcal - vtap)*1000
   echo "group 15 tap $tap: $&error_mv mV"
+  let sum15 = sum15 + error_mv
+  let count15 = count15 + 1
   if abs(error_mv) > worst15
     let worst15 = abs(error_mv)
     let signed15 = error_mv
@@ -353,6 +370,8 @@ let cal_path_error_15_mv = worst15
 echo "cal_path_error_15_mv = $&cal_path_error_15_mv"
 echo "cal_path_error_15_signed_mv = $&signed15"
 echo "cal_path_error_15_tap = $&worst_tap15"
+let cal_error_g15_mv = sum15/count15
+echo "cal_error_g15_mv = $&cal_error_g15_mv"
 let cal_path_error_mv = max(worst3, max(worst13, worst15))
 echo "cal_path_error_mv = $&cal_path_error_mv"
 rusage time
