@@ -43,6 +43,7 @@ include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/schematics.mk
+include mk/datasheet.mk
 
 test: all
 	tclsh tests/run.tcl

@@ -4,6 +4,7 @@
 namespace eval ::adc4model {
     variable search_steps 8
     variable search_span 179.2e-3
+    variable reltol 1e-4
 }
 
 # Every comparator on its own input, all enabled in conversion, so each group's four comparators
@@ -22,6 +23,7 @@ proc ::adc4model::decision_edge {i} {
 
 proc ::adc4model::write_trip_deck {path root vdd period refn refp} {
     variable search_steps
+    variable reltol
     set lsb [expr {($refp - $refn) / 16.0}]
     set inputs [names in 0 59]
     set taps [lrepeat 64 0]
@@ -56,7 +58,7 @@ proc ::adc4model::write_trip_deck {path root vdd period refn refp} {
     }
     set saved [concat [names q 0 59] [names lvl 0 59]]
     append text "
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=$reltol klu
 .control
 set wr_singlescale
 set wr_vecnames
