@@ -19,19 +19,19 @@ Most of the DNL is the distance from each threshold to the nearest free comparat
      - adc bench: ``dnl_taps_lsb`` (recorded taps alone) beside ``dnl_lsb``
    * - Ladder mismatch
      - 0.01 LSB
-     - 0.005 LSB: each 10 x 0.25 µm rppd resistor has σ(R)/R of 1.5 %·µm / √2.5 µm² = 0.95%, and an LSB spans four of them
-     - not measured yet (ladder bench not built)
+     - ladder bench at tt: worst tap 4e-6 LSB on nominal devices, 0.0080 and 0.0075 LSB at seeds 1 and 2, worst threshold step 0.0049 and 0.0060 LSB; nominal 2e-6 LSB at ss_cold and 1.7e-4 LSB at ff_hot
+     - ladder bench: the whole core's operating point with the clock low, ``ladder_error_lsb`` and ``ladder_step_error_lsb``, taps written to ``ladder_taps.txt``
    * - Tap resolution
      - in the rule's statistics
      - ±0.125 LSB on each recorded trip, uniform
      - adc bench: ``trips_outside_tap`` counts fine trips outside their recorded tap interval
    * - Reference-tap kickback
      - 0.03 LSB
-     - taps decoupled by a 10 x 10 µm MIM behind about 50 Ω of ladder
-     - not measured yet (kick bench not built)
+     - kick bench, nominal devices, trip with the mates clocked less gated: −0.2 mV at the 0.6 V end and −0.6 mV at the 1.0 V end at tt and ss_cold, −0.6 and −0.8 mV (0.032 LSB) at ff_hot, in steps of 0.2 mV
+     - kick bench: slice 0's trip with its three group-mates clocked on inputs at the threshold, then gated (``kick_low_mv``, ``kick_high_mv``)
    * - Calibration path: the group's CAL node against its tap, and the mean shift between calibration and conversion trips
      - 2.5 mV (0.1 LSB) on every node, 0.1 LSB on the mean
-     - cal_path bench, nominal devices, group 3's window (taps 0 to 24): 1.74 mV at ss_cold and 1.69 mV at tt with 3 kΩ switches, 1.62 mV and 1.07 mV with 2 kΩ switches, both without the CAL node's MIM
+     - cal_path bench, nominal devices, groups 3, 13 and 15 with the fingered switches and the CAL node's MIM: worst 1.49 mV at tt and 1.75 mV at ss_cold, signed mean over each window 0.92, 0.22 and 0.13 mV at tt and 1.61, 0.45 and 0.28 mV at ss_cold (``cal_error_g3_mv`` and so on)
      - adc bench: ``cal_path_error_mv`` and ``cal_shift_lsb``, rows of the project's own at every corner and seed
    * - Input-path mismatch, VIN against CAL switch
      - 0.01 LSB
@@ -39,15 +39,21 @@ Most of the DNL is the distance from each threshold to the nearest free comparat
      - adc bench: recorded tap against fine trip
    * - Comparator noise
      - 0.04 LSB
-     - at most 1 mV rms, to be estimated from .noise
-     - not measured yet (noise bench not built)
+     - noise bench, nominal devices: 3.0 mV rms at tt, 4.7 mV at ss_cold and 2.7 mV at ff_hot, an upper estimate from a partly clocked bias (see below)
+     - noise bench: ``noise_uv_rms``, the input-referred density at the integration bias over 1/(2 T_int), with T_int timed in the same deck
    * - Aperture
      - no static share
-     - moves the sampling instant, not the trip, so it costs SNDR rather than DNL
-     - not measured yet (model bench not built)
+     - moves the sampling instant, not the trip, so it costs SNDR rather than DNL. Aperture bench, nominal devices, from the CLK pin's edge: 403 ps at the 0.6 V end and 343 ps at the 1.0 V end at tt, 603 and 563 ps at ss_cold, 283 and 243 ps at ff_hot, so the spread is 40 ps at ss_cold against its 100 ps. Rising and falling ramps give the same instant within the search's 20 ps step
+     - aperture bench: ramps of 0.25 V/ns through each end's trip, timed from the CLK pin through the clock tree
 
 A shift that is the same at every tap is not harmless, although it leaves the spacing of the thresholds alone. It moves every choice to one side, and threshold 1 (or 15) has no group beyond it to fill the gap. At σ = 0.7 LSB the chance that no comparator lies within 0.35 LSB of threshold 1 rises from 7% to 19% at a 0.5 LSB shift. That is why both the mean shift and every node's error have limits of their own.
 
 With 3 kΩ switches the CAL node's error came from the comparators' kick, not from lag behind the ramp: it was always positive (the node above its tap), because the reset of the four comparators lifts the node by about 2.4 mV at ss_cold and not all of it decays by the next decision. The switches are now sized for 2 kΩ at ss_cold (19 µm at tap 0 down to about 1 µm at tap 64), and each CAL node has a 7 x 7 µm MIM against the kick during the decision (doc/failures.rst, "Calibration trips late").
+
+The kick lowers the trip, as it would if the clocked mates pulled the shared threshold tap down while slice 0 integrates. The tap's waveform has not been examined. The kick is larger at the 1.0 V end, and at ff_hot it exceeds its 0.03 LSB share by 0.002 LSB. The search steps are 0.2 mV, so each figure carries ±0.2 mV.
+
+The noise figure is an upper estimate, and it is three to five times its share. ngspice has no periodic noise analysis, and the StrongARM has no DC state that matches its integration phase. With the clock high, the operating point is the balanced latch with the input pair in triode about 50 mV above ground, which refers 7.5 mV to the input and describes no phase of a conversion. The bench therefore sets the clock pin so that the internal clock is partly on, which keeps the pair in saturation with xn and xp 0.35 V below VDD, and finds the DC trip there. The tail's gate then sits near half of VDD, so the pair carries far less than its integration current, and the precharge devices add their own noise, so the figure errs high by a factor we have not measured. A transient with a seeded noise source sized from this density, which ngspice can run, would settle it. The integration time comes from the same deck, from the internal clock's rise to the first regeneration node leaving its precharge, and is 140 ps at tt, 398 ps at ss_cold and 74 ps at ff_hot.
+
+The noise bench's .noise at tap 32 of its ladder gives 1.89 nV/√Hz at tt, which is 4kTR of the ladder's two halves in parallel (216 Ω), so the kit's rppd model makes thermal noise in .noise.
 
 The design has no feedback amplifier and no self-biased block. The comparator is a clocked StrongARM, the switches and the clock tree are plain CMOS, and the ladder is passive, so no stability or start-up analysis applies.

@@ -180,3 +180,37 @@ Power bench stopped on a time step at the input
 In the CI run after the tap switches were fingered, the power bench stopped at 3.01 ns with "Timestep too small" at the input node ``vin``, so the power row had no value. The same deck without KLU stopped at the same instant. The bench had run at ngspice's default relative tolerance, while every other transistor bench uses 1e-4, as the kit's devices often need.
 
 Fix: the power bench runs with ``reltol=1e-4`` as well. It then ran to its end and gave 2.26 mW at tt (``signoff sim signoff/adc4.toml power --corner tt``). Why the tap switches moved the failure into this deck was not traced; they stay static in it, with TAP64 and the PARK lines tied as the engine leaves them.
+
+Block benches: search results lost between analyses
+---------------------------------------------------
+
+The first kick run stopped its last fine pass with ``RHS "fine_base" invalid``. The middle pass had set the fine pass's base after its own transient, so the vector lived in that transient's plot, and two analyses later ngspice no longer found it. The pass before had used it while its plot was still current, which hid the fault.
+
+Fix: every vector that a search carries from one analysis to the next (bases, trips, the noise bias and its bisection counters) is made in the constant plot before the first analysis, and later ``let`` lines only change it. The kick, aperture and noise decks follow that rule.
+
+Block benches: a comparison in a let line
+-----------------------------------------
+
+The first aperture run never found the flip of its rising ramps, although the latch read high for the first eight offsets and low after them. The readout was written as ``let late = qs < vhalf``, and in an ngspice control line ``<`` and ``>`` redirect input and output, so the line never compared anything. Comparisons now stand only in ``if`` lines, as in the other benches.
+
+Block benches: .noise spectra
+-----------------------------
+
+The noise bench first gave 43.5 µV/√Hz at tap 32 of the ladder. ngspice already gives ``onoise_spectrum`` in V/√Hz, and the deck took its square root once more. Without it the tap reads 1.89 nV/√Hz at tt, which is 4kTR of the two ladder halves in parallel.
+
+Noise bias with the clock high
+------------------------------
+
+The first noise estimate held the comparator's clock high with the input at the tap. The operating point is then the balanced latch, with xn and xp 47 mV above ground, the input pair in triode and a gain of only 0.17 from the input to the regeneration nodes, so .noise referred 7.5 mV rms to the input. That state does not occur in a conversion. The bench now holds the internal clock partly on, with xn and xp 0.35 V below VDD and the pair in saturation. Its figure (3.0 mV at tt) is an upper estimate, because the pair carries much less than its integration current there ("DNL error budget"). Still open: a transient check of the noise with a seeded source sized from this density.
+
+Ladder operating point with latches between the rails
+-----------------------------------------------------
+
+The ladder bench first trusted its operating point only when every SR latch sat at a rail, since a failed op turns into a transient one that leaves latches in between. With the clock low, 36 of the 60 latches sat between the rails in an op that converged by gmin stepping, because a held SR latch has a balanced DC solution. The check now asks that the currents at REFP and REFN agree to 1e-4 (nothing else draws current from the ladder), and the deck takes its taps from a 5 ns transient when they do not. At tt they agree to 1.5e-6.
+
+Aperture search at ss_cold
+--------------------------
+
+The first aperture run at ss_cold (nominal devices) stopped at the 0.6 V end because its fine pass of falling ramps, 10 ps steps over ±60 ps around the coarse flip, read low throughout. The coarse pass of 100 ps steps had put the falling flip between 0.50 and 0.60 ns after the source edge, and the wider fine pass found it at 0.61 to 0.63 ns, outside that bracket. Neighbouring decisions differ far more in the coarse pass, which seems to move its flip, but we did not trace it further.
+
+Fix: the fine pass runs in 20 ps steps over ±120 ps. It then bracketed every flip at tt, ss_cold and ff_hot, and the rising and falling instants agreed within the step.

@@ -172,7 +172,9 @@ while side < 2
     let pass = pass + 1
   end
 
-  * ramps: a coarse pass of 100 ps steps, then a fine one of 10 ps around each flip
+  * Ramps: a coarse pass of 100 ps steps, then a fine one of 20 ps around each flip. The fine
+  * pass reaches 120 ps to either side, because at ss_cold it found the falling flip 70 ps from
+  * the middle of the coarse bracket, outside it.
   alterparam ramp = 1
   alterparam vtrip = $&trip
   let d_rise = -0.3e-9
@@ -183,9 +185,9 @@ while side < 2
       let dstep = 100e-12
       let count = 13
     else
-      let d_rise = rise_instant - 60e-12
-      let d_fall = fall_instant - 60e-12
-      let dstep = 10e-12
+      let d_rise = rise_instant - 120e-12
+      let d_fall = fall_instant - 120e-12
+      let dstep = 20e-12
       let count = 13
     end
     alterparam d_rise = $&d_rise

@@ -51,6 +51,7 @@ Xw vdd 0 cal 0 vdd lo t1 t2 t3 t4 u2a u2b u2c t8 u3a u3b u3c t12 u4a u4b u4c t16
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 window_mux_1
 
 
+* no KLU here, since it breaks .noise
 .option method=gear reltol=1e-4 itl1=500
 .control
 set num_threads=1
@@ -148,8 +149,13 @@ noise v(t32) vhi lin 1 1e6 1e6
 let density = onoise_spectrum
 let ladder_noise_nv_rthz = density*1e9
 echo "ladder_noise_nv_rthz = $&ladder_noise_nv_rthz"
-if ladder_noise_nv_rthz > 0 and ladder_noise_nv_rthz < 1000
-else
+let sensible = 0
+if ladder_noise_nv_rthz > 0
+  if ladder_noise_nv_rthz < 1000
+    let sensible = 1
+  end
+end
+if sensible = 0
   echo "ERROR: the ladder's noise at tap 32 is not a positive number"
   quit 1
 end
