@@ -69,6 +69,8 @@ set trip_tap [dict create]
 set outside_window [dict create]
 set cal_path_error 0.0
 set cal_path_worst ""
+set cal_error_sum [lrepeat 16 0.0]
+set cal_error_count [lrepeat 16 0]
 for {set n 3} {$n <= 67} {incr n} {
     set decided [expr {[edge_time $n] - 0.25e-9}]
     set selected {}
@@ -84,8 +86,11 @@ for {set n 3} {$n <= 67} {incr n} {
     # slices decide
     for {set group 1} {$group <= 15} {incr group} {
         if {$tap < [window_low $group] || $tap > [window_high $group]} continue
-        set error_mv [expr {1e3 * abs([sample $run1 [cal_node $group] [edge_time $n]]
-                                       - [sample $run1 [tap_node $tap] [edge_time $n]])}]
+        set signed_mv [expr {1e3 * ([sample $run1 [cal_node $group] [edge_time $n]]
+                                    - [sample $run1 [tap_node $tap] [edge_time $n]])}]
+        set error_mv [expr {abs($signed_mv)}]
+        lset cal_error_sum $group [expr {[lindex $cal_error_sum $group] + $signed_mv}]
+        lset cal_error_count $group [expr {[lindex $cal_error_count $group] + 1}]
         if {$error_mv > $cal_path_error} {
             set cal_path_error $error_mv
             set cal_path_worst "group $group, tap $tap, edge $n"
@@ -302,10 +307,14 @@ puts $channel "end"
 close $channel
 
 # The model of this instance, from its own block benches and calibrated by the engine, against
-# the transistors' DNL from deck 2. The devices are silent in a transient, so the model runs
-# without its noise here.
-set figures [::adc4model::block_figures $dir $root $vdd $refn $refp]
-dict set figures noise 0.0
+# the transistors' DNL from deck 2. Deck 1 has every group's CAL node against its tap at each
+# decision in its window, so its signed mean stands in for the CAL-path deck, which clocks only
+# three groups. The devices are silent in a transient, so the model runs without noise here.
+set cal_error {}
+for {set group 1} {$group <= 15} {incr group} {
+    lappend cal_error [expr {1e-3 * [lindex $cal_error_sum $group] / [lindex $cal_error_count $group]}]
+}
+set figures [::adc4model::block_figures $dir $root $vdd $refn $refp 1 $cal_error]
 set params [file join $dir model_params.txt]
 ::adc4model::write_params $params $figures
 set model_run [::adc4model::run $model_vvp $params 1 0 0 [file join $dir model_calibration.txt]]

@@ -4,7 +4,6 @@
 namespace eval ::adc4model {
     variable search_steps 8
     variable search_span 179.2e-3
-    variable reltol 1e-4
 }
 
 # Every comparator on its own input, all enabled in conversion, so each group's four comparators
@@ -23,7 +22,6 @@ proc ::adc4model::decision_edge {i} {
 
 proc ::adc4model::write_trip_deck {path root vdd period refn refp} {
     variable search_steps
-    variable reltol
     set lsb [expr {($refp - $refn) / 16.0}]
     set inputs [names in 0 59]
     set taps [lrepeat 64 0]
@@ -58,7 +56,7 @@ proc ::adc4model::write_trip_deck {path root vdd period refn refp} {
     }
     set saved [concat [names q 0 59] [names lvl 0 59]]
     append text "
-.option method=gear reltol=$reltol klu
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -151,22 +149,41 @@ proc ::adc4model::block_deck {dir root source} {
 }
 
 # every block bench of the model at this corner and seed, as the model's figures; each figure is
-# printed under its own name as well
-proc ::adc4model::block_figures {dir root vdd refn refp} {
+# printed under its own name as well. A static calibration needs neither the sampling instants nor
+# the noise, so with static set the aperture and noise decks are left out and the model samples
+# at the clock tree's 0.3 ns insertion budget; cal_error, when given, stands in for the CAL-path
+# deck with one signed error a group.
+proc ::adc4model::block_figures {dir root vdd refn refp {static 0} {cal_error {}}} {
     set lsb [expr {($refp - $refn) / 16.0}]
     set period 2.5e-9
+    set decks [expr {$static ? {kick ladder} : {kick aperture noise ladder}}]
     set found [dict create]
-    foreach deck {kick aperture noise ladder} {
+    foreach deck $decks {
         set found [dict merge $found [block_deck $dir $root [file join $root benches blocks $deck.sp]]]
     }
-    set found [dict merge $found [block_deck $dir $root [file join $root benches cal_path.sp]]]
+    if {![llength $cal_error]} {
+        set found [dict merge $found [block_deck $dir $root [file join $root benches cal_path.sp]]]
+    } elseif {[llength $cal_error] != 15} {
+        error "cal_error needs 15 values, one a group"
+    }
+    if {$static} {
+        dict set found aperture_low_ps 300.0
+        dict set found aperture_high_ps 300.0
+        dict set found noise_uv_rms 0.0
+    }
     dict for {name value} $found {
         puts "$name = $value"
     }
-    foreach name {kick_low_mv kick_high_mv aperture_low_ps aperture_high_ps noise_uv_rms
-                  cal_error_g3_mv cal_error_g13_mv cal_error_g15_mv} {
+    foreach name {kick_low_mv kick_high_mv aperture_low_ps aperture_high_ps noise_uv_rms} {
         if {![dict exists $found $name]} {
             error "no figure $name from the block benches"
+        }
+    }
+    if {![llength $cal_error]} {
+        foreach name {cal_error_g3_mv cal_error_g13_mv cal_error_g15_mv} {
+            if {![dict exists $found $name]} {
+                error "no figure $name from the CAL-path bench"
+            }
         }
     }
 
@@ -177,19 +194,26 @@ proc ::adc4model::block_figures {dir root vdd refn refp} {
     # the three groups that the CAL-path bench clocks
     set kick {}
     set aperture {}
-    set cal_error {}
+    set interpolated {}
     for {set g 1} {$g <= 15} {incr g} {
         set share [expr {$g * $lsb / ($refp - $refn)}]
         lappend kick [expr {1e-3 * ((1 - $share) * [dict get $found kick_low_mv] + $share * [dict get $found kick_high_mv])}]
         lappend aperture [expr {1e-3 * ((1 - $share) * [dict get $found aperture_low_ps] + $share * [dict get $found aperture_high_ps])}]
+        if {[llength $cal_error]} continue
+        set g3 [dict get $found cal_error_g3_mv]
+        set g13 [dict get $found cal_error_g13_mv]
+        set g15 [dict get $found cal_error_g15_mv]
         if {$g <= 3} {
-            set error_mv [dict get $found cal_error_g3_mv]
+            set error_mv $g3
         } elseif {$g <= 13} {
-            set error_mv [expr {[dict get $found cal_error_g3_mv] + ($g - 3) / 10.0 * ([dict get $found cal_error_g13_mv] - [dict get $found cal_error_g3_mv])}]
+            set error_mv [expr {$g3 + ($g - 3) / 10.0 * ($g13 - $g3)}]
         } else {
-            set error_mv [expr {[dict get $found cal_error_g13_mv] + ($g - 13) / 2.0 * ([dict get $found cal_error_g15_mv] - [dict get $found cal_error_g13_mv])}]
+            set error_mv [expr {$g13 + ($g - 13) / 2.0 * ($g15 - $g13)}]
         }
-        lappend cal_error [expr {1e-3 * $error_mv}]
+        lappend interpolated [expr {1e-3 * $error_mv}]
+    }
+    if {![llength $cal_error]} {
+        set cal_error $interpolated
     }
 
     set ratios [ladder_ratios [file join $dir ladder_taps.txt] $refn $refp]
@@ -205,13 +229,20 @@ proc ::adc4model::block_figures {dir root vdd refn refp} {
 proc ::adc4model::ladder_ratios {path refn refp} {
     set channel [open $path r]
     set volts [dict create]
+    set header [gets $channel]
+    if {$header ne "tap_index tap_volts" && [string trim [regsub -all {\s+} $header " "]] ne "tap_index tap_volts"} {
+        close $channel
+        error "$path does not start with the ladder deck's header"
+    }
     while {[gets $channel line] >= 0} {
-        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]} continue
-        if {![string is double -strict [lindex $line 1]]} {
+        if {[string trim $line] eq ""} continue
+        lassign $line index value
+        if {[llength $line] != 2 || ![string is double -strict $index] || ![string is double -strict $value]
+            || $index != round($index)} {
             close $channel
             error "$path: '$line' is not a tap and a voltage"
         }
-        dict set volts [lindex $line 0] [lindex $line 1]
+        dict set volts [expr {int(round($index))}] $value
     }
     close $channel
     set ratios {}
