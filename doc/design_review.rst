@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Reference taps sag under kickback: four comparators kick a tap in calibration, none to four in conversion, moving trips by 0.05 to 0.16 LSB.
      - serious
      - Each threshold tap carries a 10 x 10 µm MIM; the ladder is 13.5 Ω a quarter LSB.
-     - Not yet. The kick bench (one comparator's trip with its group-mates clocked, then gated) is not built.
+     - Kick bench (benches/blocks/kick.sp: one comparator's trip with its three group-mates clocked, then gated), run by the model bench at every corner and seed and by the adc bench for its own instance; the model takes the difference between conversion and calibration from it, and ``model_dnl_error`` compares the result with deck 2.
    * - 3
      - The CAL line is slow at the low taps at ss_cold, and a capacitor on it makes that worse.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Level-dependent aperture at ss_cold, worth 18 dB of SNDR at 190 MHz.
      - moderate
      - Per-threshold sampling instant measured and used by the model.
-     - Not yet. The model and its ramp-through-threshold bench are not built.
+     - Aperture bench (benches/blocks/aperture.sp: ramps through the trip at the 0.6 V and 1.0 V ends, timed from the CLK pin), run by the model bench at every corner and seed; the model interpolates each group's instant between the two ends, and ``sndr_190_db`` shows its effect. The transistor run of a 190 MHz sine at ss_cold against the model is not done.
    * - 7
      - Hold race where Q enters the logic at ff, 1.32 V, 0 °C.
      - serious
@@ -178,3 +178,59 @@ From the switch_op bench (0.1 µA drawn through one conducting TG, nominal devic
      - 2.0 kΩ
 
 At ss_cold the 0.6 V end is about three times the review's estimate for a TG of this size, because both devices are near cut-off there. The CAL line's lag between thresholds 1 and 2 at ss_cold is therefore the figure to watch when the corners are closed.
+
+Review of the corners and the drawn code group
+----------------------------------------------
+
+The landed tree was rerun on a clean clone, the comparator was timed stage by stage at ss_cold, and one reviewer read the benches against their rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The delay row at ss_cold is not shown out of reach: the losing side discharges only through the input pair, whose gates sit at 0.6 V, and the four records only varied the sizes of one uniform slice.
+     - serious
+     - Open: a pull-down off the pair once the latch has tipped, the clock gate off the evaluation edge, and sizes graded by level are still to be tried.
+     - Not yet. The ``delay`` row fails at ss_cold and stays in signoff/pending.
+   * - 24
+     - The delay bench's fine search accepts a trip that it never found: at ss_cold every fine level read high and the bench took the first.
+     - serious
+     - Open: the search is to fail when its first level reads high or its last low, and to start each pass well below the bracket.
+     - Not yet.
+   * - 25
+     - The extracted delay row drives less load on Q than the schematic row, because the LVS netlist drops the slice's Q wire estimate.
+     - serious
+     - Open: the Q wire estimate is to move to the level above the slice.
+     - Not yet.
+   * - 26
+     - The whole converter is never simulated on the drawn group, so every adc4 row is judged on schematic netlists with wire estimates.
+     - serious
+     - Open: the drawn group is to get its layout key in adc4.toml.
+     - Not yet. signoff/pending lists it.
+   * - 27
+     - cal_path_error is read at the source clock edge, before the group's own kick during the decision.
+     - moderate
+     - Open: the adc bench is to print the worst mean shift of any one group.
+     - Not yet.
+   * - 28
+     - The crossings' CAL-path figures come from a bench that clocks three groups and reads 16% to 27% below the adc bench.
+     - moderate
+     - Open: one deck 1 at ss_cold_bcs and ss_hot, or the crossing listed as not shown.
+     - Not yet.
+   * - 29
+     - The tap switches' four-finger PMOS carries the junction areas of one wide finger.
+     - moderate
+     - Open: the kit's even-finger formulas.
+     - Not yet.
+   * - 30
+     - A seed's calibration outcome depends on decisions within a fraction of a millivolt of a tap, so the two seeds are two samples of a distribution with little margin at ss_cold seed 2.
+     - moderate
+     - Deck 1 keeps ngspice's default tolerance. The model bench calibrates the model on 100 instances of its corner, every comparator redrawn with the mean and spread of the seed's offsets, and prints the share within the DNL limit beside the seed's figures.
+     - Model bench: ``model_dnl_yield_pct`` and ``model_dnl_median_lsb`` at every corner and seed, printed and not judged.
+

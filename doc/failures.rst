@@ -214,3 +214,12 @@ Aperture search at ss_cold
 The first aperture run at ss_cold (nominal devices) stopped at the 0.6 V end because its fine pass of falling ramps, 10 ps steps over ±60 ps around the coarse flip, read low throughout. The coarse pass of 100 ps steps had put the falling flip between 0.50 and 0.60 ns after the source edge, and the wider fine pass found it at 0.61 to 0.63 ns, outside that bracket. Neighbouring decisions differ far more in the coarse pass, which seems to move its flip, but we did not trace it further.
 
 Fix: the fine pass runs in 20 ps steps over ±120 ps. It then bracketed every flip at tt, ss_cold and ff_hot, and the rising and falling instants agreed within the step.
+
+Trip search of all 60 comparators through d_cosim
+-------------------------------------------------
+
+The first trip bench of the model ran a successive-approximation search in Icarus through d_cosim, with eight bits a comparator on 480 outputs. ngspice stopped with a segmentation fault before the first time point. A deck with a bare Icarus module showed the limit: 1 input and 12 output ports of 32 bits ran, and 13 output ports failed ("realloc: can't allocate -2147483648 bytes"). A second d_cosim instance in the same deck is refused by the Icarus shim ("This VVP simulation has already run and can not be reused").
+
+Fix: the search moved into the deck itself. Each input follows a 1 pF integrator that a current pulse moves up or down 2.0 ns after each decision edge, with the sign of that comparator's latch output, and the bench replays every search from the latch outputs and checks each level. With no XSPICE device in the deck, ngspice keeps its default truncation tolerance. At tt the 60 trips take 468 s of analysis.
+
+The same deck at reltol 1e-3 stopped with "Timestep too small" at 23 ns on a CALMODE inverter of group 3, so it stays at 1e-4.

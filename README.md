@@ -26,7 +26,29 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 | `make crossings` | the delay, input-capacitance and CAL-path benches at the crossing corners (slow and hot, fast and cold, fast and hot at low supply, passives against devices), outside CI; results in doc/corners.rst |
 | `make layout` | draws the code group with Magic (layout/code_group.tcl, layout/comparator.tcl) into build/layout/code_group.gds, with the LVS netlist beside it; part of `all` |
 | `make layout-png` | renders the drawn group to doc/code_group.png with KLayout |
+| `make flow` | the kit's stock OpenROAD flow on adc4_logic (flow/run.sh), as the flow bench runs it |
+| `make datasheet` | doc/datasheet.rst and the plots in doc/plots from the run folders of a whole sign-off run, outside CI (matplotlib from PyPI) |
 | `make schematics-png` | the comparator's schematic as doc/comparator.png, through xschem's SVG export and `rsvg-convert` (Debian's librsvg2-bin), outside `all` and CI |
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| adc | deck 1: adc4_analog with the logic in d_cosim through reset, calibration and 16 conversions of a 47 MHz sine; deck 2: fine trip points of the 15 assigned comparators; then the model of the same instance (below) against deck 2 | code errors, calibration cycles, DNL, INL, missing codes, the calibration path's shift and node error, model_dnl_error |
+| model | the block benches at its corner and seed, then the logic around the real-number model on 4,096-sample coherent sines at 46.97 and 189.94 MHz, and the model's calibration on 100 redrawn instances | sndr_47, sndr_190, ladder_error, the model's DNL and its yield |
+| delay | one code group with its neighbours, 5 mV beyond its trip at the 0.6 V end | delay, shortest clock-to-Q |
+| cin | adc4_analog in conversion at 0.6 and 1.0 V | input capacitance |
+| power | adc4_analog converting the sine, with the encoder in the kit's cells | power |
+| logic | Icarus: the engine and encoder around the model on directed and random instances, and the reset test | failures, unknown bits |
+| flow | the stock OpenROAD flow on adc4_logic at the slow and fast corners | route violations, setup and hold slack |
+
+The block benches are plain decks that the model bench runs with its own models and mismatch draw: the trip points of all 60 comparators in conversion (a binary search on each input of adc4_core, benches/model/blocks.tcl), the kick of a comparator's group-mates (benches/blocks/kick.sp), each end's sampling instant from fast ramps (aperture.sp), the comparator's noise estimated from .noise (noise.sp), the ladder's taps (ladder.sp) and the CAL nodes of three groups behind their window muxes (benches/cal_path.sp). The adc bench runs the trip, kick and ladder benches of its own instance, and takes each group's CAL-node error from its deck 1.
+
+## The model
+
+model/adc4_model.sv has the ports of adc4_analog, so the engine and encoder run around it unchanged. Each comparator k of group j decides at its group's sampling instant after the CLK edge and is high when its input plus a Gaussian noise draw lies above its trip. In conversion the input is VIN and the trip is the trip bench's, less the kick of the group-mates that are gated. In calibration the input is the group's CAL node: the selected tap of its window plus the group's CAL-path error, or the parked window end. The ladder's taps, the sampling instants (between the two ends of the range), the noise and the kick (between the two ends) come from the block benches of the same corner and seed, written to a parameter file by benches/model/model_lib.tcl.
+
+The figures marked "model" below come from the model: SNDR at 47 and 190 MHz, the model's DNL and its yield over redrawn instances. model_dnl_error compares the model, built from the block benches of the adc bench's own instance and calibrated by the engine, with the transistors' DNL from deck 2 of the same run. Its parameters never come from deck 2.
 
 ## Results
 
