@@ -37,20 +37,15 @@ Cck14 ck14 0 16f
 Cck15 ck15 0 16f
 Cckl ckl 0 14f
 
-* Slice 0's input. With ramp = 0 it is a staircase as in the kick bench. With ramp = 1, each
-* cycle from the clock's fall to the next fall holds one ramp through vtrip, rising on even edges
-* and falling on odd ones, so the plateaus join without a step. The crossing comes d_rise or
-* d_fall after its source edge and moves by dstep every second cycle.
-.param ramp = 0 vbase = 0.6 vunit = 0 vpre = 0.02
-.param vtrip = 0.6 d_rise = 0 d_fall = 0 dstep = 0.1n slope = 0.25e9 amp = 0.1 tb = 1.5n
+* Slice 0's input: each cycle from the clock's fall to the next fall holds one ramp through
+* vtrip, rising on even edges and falling on odd ones, so the plateaus join without a step. The
+* crossing comes d_rise or d_fall after its source edge.
+.param vtrip = 0.6 d_rise = 0 d_fall = 0 slope = 0.25e9 amp = 0.1 tb = 1.5n
 .func cycle(t) {floor((t - tb)/tper) + 1}
 .func falling(t) {cycle(t) - 2*floor(cycle(t)/2)}
-.func crossing(t) {cycle(t)*tper + (1 - falling(t))*d_rise + falling(t)*d_fall
-+ + (floor(cycle(t)/2) - 1)*dstep}
-.func level(t) {floor(t/tper - 0.6) + 1}
-Bin vin_src 0 V = ramp ? vtrip + (1 - 2*falling(time))*amp*max(-1, min(1,
-+ (time - crossing(time))*slope/amp)) : (level(time) < 2 ? vbase - vpre
-+ : vbase + vunit*(level(time) - 2))
+.func crossing(t) {cycle(t)*tper + (1 - falling(t))*d_rise + falling(t)*d_fall}
+Bin vin_src 0 V = vtrip + (1 - 2*falling(time))*amp*max(-1, min(1,
++ (time - crossing(time))*slope/amp))
 Rin vin_src vin 50
 Cbus vin 0 150f
 
@@ -104,162 +99,144 @@ save q0 vin clk vdd t4
 let tp = 2.5e-9
 let lsb = 0.025
 let slope = 0.25e9
-let amp = 0.1
 
 * vectors that outlive one analysis live in the constant plot
-let base = 0
-let unit = 0
-let count = 0
+let rise_low = 0
+let rise_high = 0
+let fall_low = 0
+let fall_high = 0
+let rise_start_low = 0
+let rise_start_high = 0
+let fall_start_low = 0
+let fall_start_high = 0
+let steps = 0
+let step = 0
+let wide = 0
+let trip_shift = 0
+let vtrip = 0
 let d_rise = 0
 let d_fall = 0
-let dstep = 0
-let lastlow = 0
-let trip = 0
 let pin_delay = 0
 let lag = 0
-let instant = 0
 let rise_instant = 0
 let fall_instant = 0
+let instant_low = 0
 let aperture_low_ps = 0
 let aperture_high_ps = 0
 
+* Each end is a bisection on the ramps' time offsets, one transient a step: a rising ramp is
+* decided on edge 2 and a falling one on edge 3, each with its own bracket. Edge 1 is not used,
+* because at ss_cold its falling ramp came out 107 ps before the rising one on edge 2, and the
+* falling ramp on edge 3 came out 20 ps after it. The ramps cross the tap plus the trip shift
+* found so far rather than a static trip, because an error there moves the rising and the
+* falling instant by the same amount in opposite directions and drops out of their mean. The
+* low end starts from 640 ps brackets and the high end from 160 ps brackets around the low end's
+* instant. A bisection that never moved one end of a bracket may not have bracketed its flip, so
+* it is run again from 1.28 ns brackets, and fails if that happens again.
 let side = 0
 while side < 2
   let shift = 16*lsb*side
   let vth = 0.6 + shift
   alterparam shift = $&shift
-
-  * static trip: a coarse staircase of 6 mV and a middle one of 1 mV, which puts the ramp's
-  * crossing within 2 ps of the trip
-  alterparam ramp = 0
-  let pass = 0
-  while pass < 2
-    if pass = 0
-      let base = vth - 0.048
-      let unit = 6e-3
-      let count = 16
-      option reltol=1e-3
+  if wide = 1
+    let rise_low = -0.32e-9
+    let rise_high = 0.96e-9
+    let steps = 6
+  else
+    if side = 0
+      let rise_low = 0.16e-9
+      let rise_high = 0.8e-9
+      let steps = 5
     else
-      let base = lastlow - 1e-3
-      let unit = 1e-3
-      let count = 9
-      option reltol=1e-4
+      let rise_low = instant_low - 0.12e-9
+      let rise_high = instant_low + 0.04e-9
+      let steps = 3
     end
-    alterparam vbase = $&base
-    alterparam vunit = $&unit
-    reset
-    let tstop = (count + 2)*tp
-    tran 50p $&tstop
-    let vhalf = 0.5*v(vdd)[0]
-    let first = -1
-    let n = 0
-    while n < count
-      let ts = (n + 3)*tp - 0.3e-9
-      meas tran qs find v(q0) at=$&ts
-      if qs > vhalf
-        if first < 0
-          let first = n
-        end
-      end
-      let n = n + 1
-    end
-    if first < 1
-      echo "ERROR: the static trip search did not bracket, side $&side pass $&pass"
-      quit 1
-    end
-    let lastlow = base + unit*(first - 1)
-    let trip = base + unit*(first - 0.5)
-    let pass = pass + 1
   end
-
-  * Ramps: a coarse pass of 100 ps steps, then a fine one of 20 ps around each flip. The fine
-  * pass reaches 120 ps to either side, because at ss_cold it found the falling flip 70 ps from
-  * the middle of the coarse bracket, outside it.
-  alterparam ramp = 1
-  alterparam vtrip = $&trip
-  let d_rise = -0.3e-9
-  let d_fall = -0.3e-9
-  let pass = 0
-  while pass < 2
-    if pass = 0
-      let dstep = 100e-12
-      let count = 13
-    else
-      let d_rise = rise_instant - 120e-12
-      let d_fall = fall_instant - 120e-12
-      let dstep = 20e-12
-      let count = 13
-    end
+  let fall_low = rise_low
+  let fall_high = rise_high
+  let rise_start_low = rise_low
+  let rise_start_high = rise_high
+  let fall_start_low = fall_low
+  let fall_start_high = fall_high
+  let vtrip = vth + trip_shift
+  alterparam vtrip = $&vtrip
+  let step = 0
+  while step < steps
+    let d_rise = 0.5*(rise_low + rise_high)
+    let d_fall = 0.5*(fall_low + fall_high)
     alterparam d_rise = $&d_rise
     alterparam d_fall = $&d_fall
-    alterparam dstep = $&dstep
     reset
-    let tstop = (2*count + 3)*tp
-    tran 50p $&tstop
+    tran 50p 10n
     let vhalf = 0.5*v(vdd)[0]
 
-    * clock pin against its source edge, and VIN pin against the source's crossing
+    * a rising ramp reads high when its crossing came before the sampling instant, a falling
+    * one reads low
+    meas tran qrise find v(q0) at=7.2e-9
+    meas tran qfall find v(q0) at=9.7e-9
+    if qrise > vhalf
+      let rise_low = d_rise
+    else
+      let rise_high = d_rise
+    end
+    if qfall < vhalf
+      let fall_low = d_fall
+    else
+      let fall_high = d_fall
+    end
+    let step = step + 1
+  end
+
+  * a bracket end that never moved may not bracket the flip
+  let stuck = 0
+  if rise_low = rise_start_low or rise_high = rise_start_high
+    let stuck = 1
+  end
+  if fall_low = fall_start_low or fall_high = fall_start_high
+    let stuck = 1
+  end
+  if stuck = 1
+    if wide = 0
+      echo "the bisection did not bracket its flip on side $&side, widening"
+      let wide = 1
+    else
+      echo "ERROR: the ramp bisection did not bracket the flip, side $&side"
+      quit 1
+    end
+  else
+    let rise_instant = 0.5*(rise_low + rise_high)
+    let fall_instant = 0.5*(fall_low + fall_high)
+    let resolution_ps = max(rise_high - rise_low, fall_high - fall_low)*1e12
+
+    * clock pin against its source edge, and VIN pin against the source's rising crossing, both
+    * on edge 2 of the last step
     meas tran tpin when v(clk)=vhalf rise=3
     let pin_delay = tpin - 2*tp
     let tcross = 2*tp + d_rise - 0.2e-9
     let tlate = tcross + 0.4e-9
-    meas tran tvin when v(vin)=trip rise=1 from=$&tcross to=$&tlate
+    meas tran tvin when v(vin)=vtrip rise=1 from=$&tcross to=$&tlate
     let lag = tvin - 2*tp - d_rise
 
-    * rising ramps read high until the crossing passes the sampling instant, falling ones the
-    * other way round
-    let direction = 0
-    while direction < 2
-      let flip = -1
-      let m = 0
-      while m < count
-        let edge = 2*m + 2 + direction
-        let ts = (edge + 1)*tp - 0.3e-9
-        meas tran qs find v(q0) at=$&ts
-        let late = 0
-        if direction = 0 and qs < vhalf
-          let late = 1
-        end
-        if direction = 1 and qs > vhalf
-          let late = 1
-        end
-        if late = 1
-          if flip < 0
-            let flip = m
-          end
-        end
-        let m = m + 1
-      end
-      if flip < 1
-        echo "ERROR: the ramp search did not bracket the flip, side $&side pass $&pass direction $&direction"
-        quit 1
-      end
-      if direction = 0
-        let rise_instant = d_rise + dstep*(flip - 0.5)
-      else
-        let fall_instant = d_fall + dstep*(flip - 0.5)
-      end
-      let direction = direction + 1
+    * the trip lies above the ramps' level when the rising instant comes out earlier
+    let trip_shift = trip_shift + 0.5*(fall_instant - rise_instant)*slope
+    let mean_ps = (0.5*(rise_instant + fall_instant) + lag - pin_delay)*1e12
+    let trip_mv = (vtrip + 0.5*(fall_instant - rise_instant)*slope - vth)*1000
+    if side = 0
+      let instant_low = 0.5*(rise_instant + fall_instant)
+      let aperture_low_ps = mean_ps
+      echo "aperture_low_trip_mv = $&trip_mv"
+      echo "aperture_low_resolution_ps = $&resolution_ps"
+      echo "aperture_low_ps = $&aperture_low_ps"
+    else
+      let aperture_high_ps = mean_ps
+      echo "aperture_high_trip_mv = $&trip_mv"
+      echo "aperture_high_resolution_ps = $&resolution_ps"
+      echo "aperture_high_ps = $&aperture_high_ps"
     end
-    let pass = pass + 1
+    let side = side + 1
+    let wide = 0
   end
-
-  * instants from the clock pin's edge to the VIN pin's crossing
-  let rise_ps = (rise_instant + lag - pin_delay)*1e12
-  let fall_ps = (fall_instant + lag - pin_delay)*1e12
-  let mean_ps = 0.5*(rise_ps + fall_ps)
-  if side = 0
-    let aperture_low_ps = mean_ps
-    echo "aperture_low_rise_ps = $&rise_ps"
-    echo "aperture_low_fall_ps = $&fall_ps"
-    echo "aperture_low_ps = $&aperture_low_ps"
-  else
-    let aperture_high_ps = mean_ps
-    echo "aperture_high_rise_ps = $&rise_ps"
-    echo "aperture_high_fall_ps = $&fall_ps"
-    echo "aperture_high_ps = $&aperture_high_ps"
-  end
-  let side = side + 1
 end
 let aperture_spread_ps = abs(aperture_high_ps - aperture_low_ps)
 echo "aperture_spread_ps = $&aperture_spread_ps"

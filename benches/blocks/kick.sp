@@ -88,38 +88,62 @@ save q0 vin t4 vdd
 let tp = 2.5e-9
 let lsb = 0.025
 
-* Each end takes four passes: a coarse and a middle one with the mates gated, then a fine one
-* with them gated and one with them clocked. A pass reads slice 0 at the end of each level's
-* cycle, and its trip is the middle of the step at which it first reads high.
-compose units values 6e-3 1e-3 2e-4 2e-4
-compose counts values 16 9 16 16
+* Each end takes a coarse pass and a middle one with the mates gated, at the looser tolerance,
+* then a fine one with them gated and one with them clocked. A pass reads slice 0 at the end of
+* each level's cycle, and its trip is the middle of the step at which it first reads high.
+* Every pass spans little more than the bracket it starts from (the coarse one 24 mV around the
+* tap), so a pass whose first level already reads high, or whose last still reads low, is moved
+* by its span and run again, up to three times, before the search fails. The high end's middle
+* pass starts 4 mV below the low end's offset and skips the coarse pass, which it runs after all
+* when that middle pass does not bracket.
+compose units values 4e-3 1e-3 2e-4 2e-4
+compose counts values 7 5 7 8
 compose clocked values 0 0 0 1
-compose tolerances values 1e-3 1e-4 1e-4 1e-4
+compose tolerances values 1e-3 1e-3 1e-4 1e-4
 
 * results carried from one pass to the next live in the constant plot, since each tran
 * starts a plot of its own
-let fine_base = 0
 let lastlow = 0
 let trip_gated = 0
 let trip_clocked = 0
+let offset_low = 0
+let base = 0
+let unit = 0
+let count = 0
+let tries = 0
+let wide = 0
 let side = 0
 while side < 2
   let shift = 16*lsb*side
   let vth = 0.6 + shift
   alterparam shift = $&shift
   let pass = 0
+  if side = 1
+    let pass = 1
+  end
+  let tries = 0
+  let wide = 0
   while pass < 4
     let unit = units[pass]
     let count = counts[pass]
     let mates = clocked[pass]
     let tol = tolerances[pass]
-    if pass = 0
-      let base = vth - 0.048
-    else
+    if tries = 0
+      if pass = 0
+        let base = vth - 14e-3
+      end
       if pass = 1
-        let base = lastlow - 1e-3
-      else
-        let base = fine_base
+        let base = lastlow
+        if side = 1 and wide = 0
+          let base = vth + offset_low - 4e-3
+          let count = 9
+        end
+      end
+      if pass = 2
+        let base = lastlow - 0.2e-3
+      end
+      if pass = 3
+        let base = trip_gated - 1.1e-3
       end
     end
     option reltol=$&tol
@@ -147,31 +171,46 @@ while side < 2
       end
       let n = n + 1
     end
+    let moved = 0
     if first < 1
       if first = 0
-        echo "ERROR: the first level already reads high, side $&side pass $&pass"
+        echo "the first level already reads high, side $&side pass $&pass"
+        let step_by = -1
       else
-        echo "ERROR: the last level still reads low, side $&side pass $&pass"
+        echo "the last level still reads low, side $&side pass $&pass"
+        let step_by = 1
       end
-      quit 1
+      if side = 1 and pass = 1 and wide = 0
+        let pass = 0
+        let wide = 1
+      else
+        if tries = 3
+          echo "ERROR: the search did not bracket the trip, side $&side pass $&pass"
+          quit 1
+        end
+        let base = base + step_by*unit*(count - 1)
+        let tries = tries + 1
+      end
+      let moved = 1
     end
-    let lastlow = base + unit*(first - 1)
-    let trip = base + unit*(first - 0.5)
-    if pass = 1
-      let fine_base = lastlow - 1.1e-3
+    if moved = 0
+      let lastlow = base + unit*(first - 1)
+      let trip = base + unit*(first - 0.5)
+      if pass = 2
+        let trip_gated = trip
+      end
+      if pass = 3
+        let trip_clocked = trip
+      end
+      let pass = pass + 1
+      let tries = 0
     end
-    if pass = 2
-      let trip_gated = trip
-    end
-    if pass = 3
-      let trip_clocked = trip
-    end
-    let pass = pass + 1
   end
   meas tran vref find v(t4) at=10n
   let kick = (trip_clocked - trip_gated)*1000
   let offset = (trip_gated - vref)*1000
   if side = 0
+    let offset_low = trip_gated - vth
     let kick_low_mv = kick
     let offset_low_mv = offset
     echo "kick_low_mv = $&kick_low_mv"

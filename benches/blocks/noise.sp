@@ -51,8 +51,9 @@ Xw vdd 0 cal 0 vdd lo t1 t2 t3 t4 u2a u2b u2c t8 u3a u3b u3c t12 u4a u4b u4c t16
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 window_mux_1
 
 
-* no KLU here, since it breaks .noise
-.option method=gear reltol=1e-4 itl1=500
+* No KLU here, since it breaks .noise. The operating points of this deck went on to gmin
+* stepping after the direct iteration, so noopiter skips it.
+.option method=gear reltol=1e-4 itl1=500 noopiter
 .control
 set num_threads=1
 * every vector that outlives one analysis is made here, in the constant plot
@@ -64,6 +65,13 @@ let bias = 0
 let clock = 0
 let high = 0
 let low = 0
+let clock_low = 0
+let clock_high = 0
+let clock_steps = 0
+let bias_low = 0
+let bias_high = 0
+let bias_span = 0
+let bias_steps = 0
 let t_int = 0
 
 * integration time: from the internal clock's rise to the moment the first regeneration node
@@ -89,18 +97,25 @@ end
 * only partly turns on the tail and the precharge devices, which hold xn and xp 0.35 V below VDD
 * (about where the latch starts) with the input pair in saturation. The pair then
 * carries less than its integration current and the precharge devices add their own noise, so
-* the figure errs high. The input is then moved to the DC trip, where xn equals xp.
+* the figure errs high. The input is then moved to the DC trip, where xn equals xp. The second
+* round starts from narrow brackets around the first, and a bisection that never moved one end
+* of its bracket fails.
 alterparam vbias = 0.6
 reset
 op
 let bias = v(vin_src)
 let target = vsupply - 0.35
+let clock_low = 0.3*vsupply
+let clock_high = 0.7*vsupply
+let clock_steps = 22
+let bias_span = 0.05
+let bias_steps = 17
 let round = 0
 while round < 2
-  let low = 0
-  let high = vsupply
+  let low = clock_low
+  let high = clock_high
   let step = 0
-  while step < 24
+  while step < clock_steps
     let clock = 0.5*(low + high)
     alter vck = $&clock
     op
@@ -111,10 +126,16 @@ while round < 2
     end
     let step = step + 1
   end
-  let low = bias - 0.05
-  let high = bias + 0.05
+  if low = clock_low or high = clock_high
+    echo "ERROR: the clock bisection did not bracket the level, round $&round"
+    quit 1
+  end
+  let low = bias - bias_span
+  let high = bias + bias_span
+  let bias_low = low
+  let bias_high = high
   let step = 0
-  while step < 24
+  while step < bias_steps
     let bias = 0.5*(low + high)
     alter vin = $&bias
     op
@@ -125,6 +146,15 @@ while round < 2
     end
     let step = step + 1
   end
+  if low = bias_low or high = bias_high
+    echo "ERROR: the input bisection did not bracket the trip, round $&round"
+    quit 1
+  end
+  let clock_low = clock - 0.5e-3
+  let clock_high = clock + 0.5e-3
+  let clock_steps = 14
+  let bias_span = 0.2e-3
+  let bias_steps = 10
   let round = round + 1
 end
 let imbalance_mv = (v(xg.xs0.xcmp.xn) - v(xg.xs0.xcmp.xp))*1000
