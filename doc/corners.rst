@@ -28,7 +28,7 @@ ss_cold_bcs  1.602 ns  0.614 ns        165 fF      1.99, 0.52, 0.36 mV
 ff_hot_wcs   0.421 ns  0.263 ns        169 fF      1.00, 0.25, 0.19 mV
 ===========  ========  ==============  ==========  ===================================
 
-The limits are 1.0 ns for delay, 200 fF for input capacitance and 2.5 mV for the CAL node. The CAL-node figure comes from benches/cal_path.sp, which clocks three groups only. At tt and ss_cold the same bench gives 1.49 and 1.75 mV.
+The limits are 1.0 ns for delay, 200 fF for input capacitance and 2.5 mV for the CAL node. The CAL-node figure comes from benches/cal_path.sp as it was then, when it clocked three groups only and ramped their whole windows. At tt and ss_cold it gave 1.49 and 1.75 mV. The bench now reads taps 4j−4 to 4j+4 alone ("DNL error budget", section "Run time of the block benches"), so a new crossing run would not see the ends of the windows.
 
 What fails
 ----------

@@ -27,11 +27,11 @@ Most of the DNL is the distance from each threshold to the nearest free comparat
      - adc bench: ``trips_outside_tap`` counts fine trips outside their recorded tap interval
    * - Reference-tap kickback
      - 0.03 LSB
-     - kick bench, nominal devices, trip with the mates clocked less gated: −0.2 mV at the 0.6 V end and −0.6 mV at the 1.0 V end at tt and ss_cold, −0.6 and −0.8 mV (0.032 LSB) at ff_hot, in steps of 0.2 mV
+     - kick bench, nominal devices, trip with the mates clocked less gated: −0.2 mV at the 0.6 V end and −0.6 mV at the 1.0 V end at tt, 0 and −0.4 mV at ss_cold, −0.6 and −0.8 mV (0.032 LSB) at ff_hot, in steps of 0.2 mV
      - kick bench: slice 0's trip with its three group-mates clocked on inputs at the threshold, then gated (``kick_low_mv``, ``kick_high_mv``)
    * - Calibration path: the group's CAL node against its tap, and the mean shift between calibration and conversion trips
      - 2.5 mV (0.1 LSB) on every node, 0.1 LSB on the mean
-     - cal_path bench, nominal devices, groups 3, 13 and 15 with the fingered switches and the CAL node's MIM: worst 1.49 mV at tt and 1.75 mV at ss_cold, signed mean over each window 0.92, 0.22 and 0.13 mV at tt and 1.61, 0.45 and 0.28 mV at ss_cold (``cal_error_g3_mv`` and so on)
+     - cal_path bench, nominal devices, groups 3, 13 and 15 with the fingered switches and the CAL node's MIM, read at taps 4j−4 to 4j+4: worst 1.12 mV at tt, 1.69 mV at ss_cold and 0.49 mV at ff_hot, signed mean 0.93, 0.20 and 0.09 mV at tt, 1.62, 0.44 and 0.19 mV at ss_cold and 0.34, 0.11 and 0.06 mV at ff_hot (``cal_error_g3_mv`` and so on)
      - adc bench: ``cal_path_error_mv`` and ``cal_shift_lsb``, rows of the project's own at every corner and seed
    * - Input-path mismatch, VIN against CAL switch
      - 0.01 LSB
@@ -43,8 +43,8 @@ Most of the DNL is the distance from each threshold to the nearest free comparat
      - noise bench: ``noise_uv_rms``, the input-referred density at the integration bias over 1/(2 T_int), with T_int timed in the same deck
    * - Aperture
      - no static share
-     - moves the sampling instant, not the trip, so it costs SNDR rather than DNL. Aperture bench, nominal devices, from the CLK pin's edge: 403 ps at the 0.6 V end and 343 ps at the 1.0 V end at tt, 603 and 563 ps at ss_cold, 283 and 243 ps at ff_hot, so the spread is 40 ps at ss_cold against its 100 ps. Rising and falling ramps give the same instant within the search's 20 ps step
-     - aperture bench: ramps of 0.25 V/ns through each end's trip, timed from the CLK pin through the clock tree
+     - moves the sampling instant, not the trip, so it costs SNDR rather than DNL. Aperture bench, nominal devices, from the CLK pin's edge: 393 ps at the 0.6 V end and 343 ps at the 1.0 V end at tt, 623 and 564 ps at ss_cold, 294 and 242 ps at ff_hot, so the spread is 59 ps at ss_cold against its 100 ps. Each figure is the mean of a rising and a falling ramp's instant, each bracketed to 20 ps
+     - aperture bench: ramps of 0.25 V/ns through each end's tap, timed from the CLK pin through the clock tree
 
 A shift that is the same at every tap is not harmless, although it leaves the spacing of the thresholds alone. It moves every choice to one side, and threshold 1 (or 15) has no group beyond it to fill the gap. At σ = 0.7 LSB the chance that no comparator lies within 0.35 LSB of threshold 1 rises from 7% to 19% at a 0.5 LSB shift. That is why both the mean shift and every node's error have limits of their own.
 
@@ -57,3 +57,41 @@ The noise figure is an upper estimate, and it is three to five times its share. 
 The noise bench's .noise at tap 32 of its ladder gives 1.89 nV/√Hz at tt, which is 4kTR of the ladder's two halves in parallel (216 Ω), so the kit's rppd model makes thermal noise in .noise.
 
 The design has no feedback amplifier and no self-biased block. The comparator is a clocked StrongARM, the switches and the clock tree are plain CMOS, and the ladder is passive, so no stability or start-up analysis applies.
+
+Run time of the block benches
+-----------------------------
+
+The model bench runs every block bench once for each corner and sample, nine times in a CI run, so the searches are kept short. The kick and aperture searches start narrow and move or widen their brackets when a pass does not bracket, and fail only when that does not help either. The aperture bench bisects on the ramps' time offsets and takes the mean of the rising and the falling instant, so it needs no static trip. The noise bench bisects from narrow brackets in its second round. The cal_path bench ramps the three groups at once over taps 4j−6 to 4j+4 only and reads 4j−4 to 4j+4, so the worst node at the ends of a window (group 3 near tap 24, for example) is left to the adc bench's ``cal_path_error_mv`` row. Its signed means are now centred on each threshold, which moves group 15's (window 48 to 64) from 0.28 to 0.19 mV at ss_cold.
+
+CPU time of one run on one thread, nominal devices, with the kit's models loaded, against the earlier searches at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - Earlier, tt
+   * - kick
+     - 59 s
+     - 52 s
+     - 64 s
+     - 104 to 132 s
+   * - aperture
+     - 51 s
+     - 43 s
+     - 56 s
+     - 310 to 346 s
+   * - noise
+     - 18 s
+     - 16 s
+     - 19 s
+     - 19 to 103 s
+   * - cal_path
+     - 74 s
+     - 70 s
+     - 77 s
+     - 294 to 373 s
+
+The kick bench is over its 40 s. Its two fine passes at each end (0.2 mV steps at the tight tolerance) take about 38 of its 65 clock cycles, and a cycle costs about 0.8 s.
