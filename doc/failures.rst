@@ -218,6 +218,6 @@ Fix: the fine pass runs in 20 ps steps over ±120 ps. It then bracketed every fl
 Shortened block benches
 -----------------------
 
-Two of the shortened searches went wrong before they held. The noise bench first found its bias with chains of DC sweeps, which cost far less than bisections of operating points. At ss_cold the fourth clock sweep (2.5 µV steps) found no crossing of the target level, although it spanned the interval that the sweep before had bracketed. The level falls by more than 1 V within 20 mV of the clock pin, and each sweep's first point is an operating point of its own, which can land on the other side of that edge. The bench now bisects operating points again, from 0.3 to 0.7 of VDD for the clock and ±50 mV for the input, then ±0.5 mV and ±0.2 mV in the second round, and skips the direct iteration (``noopiter``), since every operating point in the logs we read went on to gmin stepping after it.
+Two of the shortened searches went wrong before they held. The noise bench first found its bias with chains of DC sweeps, in which each point starts from the last. At ss_cold the fifth clock sweep (2.5 µV steps) found no crossing of the target level, although it spanned the interval that the sweep before had bracketed. The level falls by more than 1 V within 20 mV of the clock pin (at tt), and each sweep's first point is an operating point of its own, which can land on the other side of that edge. The bench now bisects operating points again, from 0.3 to 0.7 of VDD for the clock and ±50 mV for the input, then ±0.5 mV and ±0.2 mV in the second round, and skips the direct iteration (``noopiter``), since every operating point in the logs we read went on to gmin stepping after it.
 
 The aperture bisection first read its falling ramp on edge 1 and its rising one on edge 2, three cycles a step. At ss_cold the 0.6 V end came out at 568 ps, with the falling instant 107 ps before the rising one. Read on edge 3, the falling instant came 20 ps after the rising one, as a trip 2.5 mV above the tap makes it, and the end came out at 623 ps. The same run's first bracket, 0 to 0.64 ns, did not hold the flip at ss_cold and was widened as the deck provides. The bench now reads edges 2 and 3 and starts from 0.16 to 0.80 ns.
