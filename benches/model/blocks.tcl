@@ -10,7 +10,9 @@ namespace eval ::adc4model {
 # are clocked as in calibration. Each input follows a binary search about its comparator's
 # threshold, one step every two cycles: a 1 pF integrator, charged by a current pulse 2.0 ns after
 # the decision edge whose sign is the latch output's, sets the level, so that each level has a
-# whole cycle to settle behind the slice's input switch before it is decided.
+# whole cycle to settle behind the slice's input switch before it is decided. A latch still
+# resolving at the pulse moves its integrator less than a full step, so the bench takes every level
+# from the integrator itself.
 proc ::adc4model::step_size {i} {
     variable search_span
     return [expr {$search_span / 2 ** ($i + 2)}]
@@ -38,7 +40,7 @@ proc ::adc4model::write_trip_deck {path root vdd period refn refp} {
 "
     set points {0 0}
     for {set i 0} {$i < $search_steps} {incr i} {
-        set start [expr {[decision_edge $i] * $period + 2.0e-9}]
+        set start [expr {[decision_edge $i] * $period + 2.1e-9}]
         set height [expr {[step_size $i] / 0.25}]
         lappend points $start 0 [expr {$start + 50e-12}] $height \
             [expr {$start + 250e-12}] $height [expr {$start + 300e-12}] 0
@@ -73,10 +75,10 @@ linearize
     close $channel
 }
 
-# Each channel's search is replayed from the latch outputs read just before each step, and every
-# level on the integrator must be the replay's. The trip lies between the highest level read low
-# and the lowest read high. A channel whose levels all read high (or all low) has its trip below
-# (above) the span and is marked so.
+# Each channel's levels are read from its integrator just before each decision edge, and its
+# latch output just before the next step. A level must move the way its decision says, by at least
+# half a step. The trip lies between the highest level read low and the lowest read high, and a
+# channel whose levels all read high (or all low) has its trip below (above) the span.
 proc ::adc4model::trips {dir root vdd period refn refp} {
     variable search_steps
     set lsb [expr {($refp - $refn) / 16.0}]
@@ -85,22 +87,23 @@ proc ::adc4model::trips {dir root vdd period refn refp} {
     set run [read_table [file join $dir trips.txt]]
     set trips {}
     set beyond {}
+    set widest 0.0
     for {set k 0} {$k < 60} {incr k} {
-        set level [expr {$refn + ($k / 4 + 1) * $lsb}]
         set low ""
         set high ""
         for {set i 0} {$i < $search_steps} {incr i} {
             set edge [expr {[decision_edge $i] * $period}]
-            set simulated [sample $run lvl$k [expr {$edge - 0.1e-9}]]
-            if {abs($simulated - $level) > 0.05e-3} {
-                error "comparator $k, step $i: the integrator holds [format %.5f $simulated] V, the replay [format %.5f $level] V"
-            }
-            if {[sample $run q$k [expr {$edge + 1.95e-9}]] > $vdd / 2.0} {
+            set level [sample $run lvl$k [expr {$edge - 0.1e-9}]]
+            set next [sample $run lvl$k [expr {[decision_edge [expr {$i + 1}]] * $period - 0.1e-9}]]
+            set move [expr {$next - $level}]
+            if {[sample $run q$k [expr {$edge + 2.05e-9}]] > $vdd / 2.0} {
                 if {$high eq "" || $level < $high} { set high $level }
-                set level [expr {$level - [step_size $i]}]
+                set move [expr {-$move}]
             } else {
                 if {$low eq "" || $level > $low} { set low $level }
-                set level [expr {$level + [step_size $i]}]
+            }
+            if {$move < 0.5 * [step_size $i]} {
+                error "comparator $k, step $i: its level moved [format %.3f [expr {1e3 * $move}]] mV the way of its decision, less than half of [format %.3f [expr {1e3 * [step_size $i]}]] mV"
             }
         }
         if {$low ne "" && $high ne "" && $low >= $high} {
@@ -111,9 +114,10 @@ proc ::adc4model::trips {dir root vdd period refn refp} {
             lappend beyond $k
         } else {
             lappend trips [expr {($low + $high) / 2.0}]
+            set widest [expr {max($widest, $high - $low)}]
         }
     }
-    return [dict create trips $trips beyond $beyond]
+    return [dict create trips $trips beyond $beyond widest_mv [expr {1e3 * $widest}]]
 }
 
 # a plain deck with the bench's header, run in the bench's folder; returns its figures
@@ -189,6 +193,7 @@ proc ::adc4model::block_figures {dir root vdd refn refp {static 0} {cal_error {}
 
     set search [trips $dir $root $vdd $period $refn $refp]
     puts "trips_beyond_search = [llength [dict get $search beyond]]"
+    puts "trip_bracket_max_mv = [format %.3g [dict get $search widest_mv]]"
 
     # by threshold level between the two ends of the range, and the CAL error by group between
     # the three groups that the CAL-path bench clocks
