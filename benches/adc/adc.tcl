@@ -310,38 +310,46 @@ close $channel
 # the transistors' DNL from deck 2. Deck 1 has every group's CAL node against its tap at each
 # decision in its window, so its signed mean stands in for the CAL-path deck, which clocks only
 # three groups. The devices are silent in a transient, so the model runs without noise here.
-set cal_error {}
-for {set group 1} {$group <= 15} {incr group} {
-    lappend cal_error [expr {1e-3 * [lindex $cal_error_sum $group] / [lindex $cal_error_count $group]}]
+# model_dnl_error is judged on the mismatch seeds, so a run on nominal devices leaves it out.
+set model ""
+if {$::env(SIGNOFF_SEED) ne ""} {
+    set cal_error {}
+    for {set group 1} {$group <= 15} {incr group} {
+        lappend cal_error [expr {1e-3 * [lindex $cal_error_sum $group] / [lindex $cal_error_count $group]}]
+    }
+    set figures [::adc4model::block_figures $dir $root $vdd $refn $refp 1 $cal_error]
+    set params [file join $dir model_params.txt]
+    ::adc4model::write_params $params $figures
+    set model_run [::adc4model::run $model_vvp $params 1 0 0 [file join $dir model_calibration.txt]]
+    set model_en [dict get $model_run en]
+    set model_trips [::adc4model::conversion_trips $figures $model_en]
+    if {[llength $model_trips] != 15} {
+        error "the model's calibration enabled [llength $model_trips] comparators"
+    }
+    set model [trip_figures $refn $refp $model_trips]
+    set same 0
+    foreach k $assigned {
+        if {[lindex $model_en $k]} { incr same }
+    }
+    set difference 0.0
+    foreach ours [dict get $model dnl] theirs [dict get $after dnl] {
+        set difference [expr {max($difference, abs($ours - $theirs))}]
+    }
+    puts "model_dnl_lsb = [format %.4g [dict get $model dnl_lsb]]"
+    puts "model_inl_lsb = [format %.4g [dict get $model inl_lsb]]"
+    puts "model_same_assignment = $same"
+    puts "model_dnl_error_lsb = [format %.4g $difference]"
 }
-set figures [::adc4model::block_figures $dir $root $vdd $refn $refp 1 $cal_error]
-set params [file join $dir model_params.txt]
-::adc4model::write_params $params $figures
-set model_run [::adc4model::run $model_vvp $params 1 0 0 [file join $dir model_calibration.txt]]
-set model_en [dict get $model_run en]
-set model_trips [::adc4model::conversion_trips $figures $model_en]
-if {[llength $model_trips] != 15} {
-    error "the model's calibration enabled [llength $model_trips] comparators"
-}
-set model [trip_figures $refn $refp $model_trips]
-set same 0
-foreach k $assigned {
-    if {[lindex $model_en $k]} { incr same }
-}
-set difference 0.0
-foreach ours [dict get $model dnl] theirs [dict get $after dnl] {
-    set difference [expr {max($difference, abs($ours - $theirs))}]
-}
-puts "model_dnl_lsb = [format %.4g [dict get $model dnl_lsb]]"
-puts "model_inl_lsb = [format %.4g [dict get $model inl_lsb]]"
-puts "model_same_assignment = $same"
-puts "model_dnl_error_lsb = [format %.4g $difference]"
 
 # per-code figures for the datasheet's plots
 set channel [open [file join $dir linearity.txt] w]
 puts $channel "# adc bench: DNL and INL by code after calibration (deck 2), before calibration (first"
 puts $channel "# comparator of each group, recorded taps), of the model, and offsets in LSB"
-foreach {name figures} [list after $after before $before model $model] {
+set sets [list after $after before $before]
+if {$model ne ""} {
+    lappend sets model $model
+}
+foreach {name figures} $sets {
     set code 1
     foreach value [dict get $figures dnl] {
         puts $channel "dnl_$name $code $value"
