@@ -40,6 +40,12 @@ foreach {name cycles} {47 481 190 1945} {
 }
 puts "cal_err = [dict get $run cal_err]"
 
+# linearity from the code density of a slow ramp, about 1,000 conversions a code
+set ramp [::adc4model::run $vvp $params [expr {$seed + 1}] 16384 ramp [file join $dir codes_ramp.txt]]
+set density [::adc4meas::histogram_figures [::adc4meas::code_histogram [dict get $ramp codes]]]
+puts "model_histogram_dnl_lsb = [format %.4g [dict get $density dnl_lsb]]"
+puts "model_histogram_missing_codes = [dict get $density missing_codes]"
+
 # static figures of the model's own calibration
 set trips [::adc4model::conversion_trips $figures [dict get $run en]]
 if {[llength $trips] != 15} {

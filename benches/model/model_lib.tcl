@@ -37,13 +37,15 @@ proc ::adc4model::write_params {path figures} {
     close $channel
 }
 
-# one run of the logic around the model; returns dict cal_cycles cal_err en codes
+# one run of the logic around the model; returns dict cal_cycles cal_err en codes. A cycle count
+# of "ramp" runs a ramp over the input range.
 proc ::adc4model::run {vvp params seed samples cycles codes} {
     if {![file exists $vvp]} {
         error "$vvp is missing: run make first"
     }
+    set input [expr {$cycles eq "ramp" ? "+ramp" : "+cycles=$cycles"}]
     if {[catch {exec vvp -N $vvp +adc4_params=$params +adc4_seed=$seed +samples=$samples \
-                    +cycles=$cycles +codes=$codes 2>@1} output]} {
+                    $input +codes=$codes 2>@1} output]} {
         error "the model's run failed: $output"
     }
     if {[regexp -line {^(FATAL|ERROR|.*[Ee]rror).*$} $output line]} {

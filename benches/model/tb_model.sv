@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 // The logic around the real-number model: reset, calibration, then a full-scale sine of
-// +cycles periods in +samples conversions, written to +codes. With +samples=0 the run ends at
+// +cycles periods in +samples conversions, written to +codes. With +ramp the input is instead a
+// ramp from 10 mV below REFN to 10 mV above REFP over the record. With +samples=0 the run ends at
 // calibration and writes only the mask.
 module tb_model;
 
@@ -28,14 +29,17 @@ module tb_model;
 
   integer samples, cycles, fd, release_edge, done_edge, edge_count;
   string  codes_path;
-  real    frequency;
+  real    frequency, ramp_start;
+  bit     ramp;
 
   // input
   initial begin
     vin = (refp + refn) / 2.0;
     forever begin
       #(STEP);
-      if (cycles > 0)
+      if (ramp && ramp_start >= 0.0)
+        vin = refn - 0.01 + (refp - refn + 0.02) * ($realtime - ramp_start) / (samples * PERIOD);
+      else if (cycles > 0)
         vin = (refp + refn) / 2.0 + (refp - refn) / 2.0 * $sin(2.0 * 3.14159265358979 * frequency * $realtime);
     end
   end
@@ -45,8 +49,10 @@ module tb_model;
   initial begin
     if (!$value$plusargs("samples=%d", samples)) $fatal(1, "tb_model: no +samples=N");
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 0;
+    ramp = $test$plusargs("ramp");
+    ramp_start = -1.0;
     if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "tb_model: no +codes=FILE");
-    if (samples > 0 && (cycles <= 0 || 2 * cycles >= samples))
+    if (samples > 0 && !ramp && (cycles <= 0 || 2 * cycles >= samples))
       $fatal(1, "tb_model: %0d cycles in %0d samples", cycles, samples);
     frequency = (samples > 0) ? cycles / (samples * PERIOD) : 0.0;
     edge_count = 0;
@@ -75,8 +81,11 @@ module tb_model;
     for (int k = 0; k < 60; k++) $fdisplay(fd, "en %0d %0d", k, EN[k]);
     $fdisplay(fd, "tap_faults %0d", analog.tap_faults);
 
-    // codes, from the first one that the encoder lets through
-    repeat (8) @(posedge CLK);
+    // codes, from the first one that the encoder lets through; the ramp starts three cycles
+    // ahead, so that the first code recorded is the first decision on it
+    repeat (5) @(posedge CLK);
+    ramp_start = $realtime;
+    repeat (3) @(posedge CLK);
     for (int n = 0; n < samples; n++) begin
       @(posedge CLK);
       if ($isunknown(D)) $fatal(1, "tb_model: D unknown at sample %0d", n);
