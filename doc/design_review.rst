@@ -105,8 +105,8 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 16
      - A placed estimate puts the engine's worst path at 8.3 ns at the slow corner, against a 2.5 ns clock.
      - serious
-     - The engine is to be restructured together with its OpenROAD run.
-     - Not yet. The flow rows are listed in signoff/pending.
+     - The engine is to be restructured together with its OpenROAD run. The flow bench now exists, and its first run confirmed the finding (-5.18 ns of setup slack at the slow corner after global routing). The engine has not been restructured yet.
+     - The flow bench's ``flow_setup`` row, still listed in signoff/pending.
    * - 17
      - The cell schematics placed every device on a grid joined by labels, so they showed no circuit.
      - moderate

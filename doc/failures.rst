@@ -180,3 +180,12 @@ Power bench stopped on a time step at the input
 In the CI run after the tap switches were fingered, the power bench stopped at 3.01 ns with "Timestep too small" at the input node ``vin``, so the power row had no value. The same deck without KLU stopped at the same instant. The bench had run at ngspice's default relative tolerance, while every other transistor bench uses 1e-4, as the kit's devices often need.
 
 Fix: the power bench runs with ``reltol=1e-4`` as well. It then ran to its end and gave 2.26 mW at tt (``signoff sim signoff/adc4.toml power --corner tt``). Why the tap switches moved the failure into this deck was not traced; they stay static in it, with TAP64 and the PARK lines tied as the engine leaves them.
+
+Calibration engine slower than the clock
+----------------------------------------
+
+The first run of the flow bench (the kit's stock OpenROAD flow, slow and fast Liberty corners, 5% derate, 2.5 ns clock) synthesised the logic into 15,367 cells, 1,499 of them registers, and placed 21,208 after clock tree and repair. After global routing the worst setup slack was -5.18 ns at the slow corner and -0.68 ns at the fast one, and 1,510 endpoints failed before repair. The worst paths end on the engine's step state (``takers_prev``, ``upper_side``, ``head_base``, ``stack_size``) and on EN. Each ramp step adds up the previous step's first highs, takes the smaller of that count and the pending thresholds, moves the head, compares the head's mirror tap with all 60 trip taps and derives the next takers, all in one cycle. That chain is about 25 gate levels, while a cycle at the slow corner holds about eight after clock-to-Q and setup. TAP[64] and EN also missed their 0.5 ns output budget by 0.72 and 0.41 ns, because the port registers feed the engine's own logic as well. Hold was met (0.22 ns at slow, 0.12 ns at fast).
+
+The run was stopped in detailed routing. Its first pass took 6 minutes on 3 threads and left 6,385 violations, so the flow does not fit its time with this netlist either.
+
+Still open: the engine has to be restructured so that no step decision needs a wide count or a 60-way compare in the same cycle, with port-only registers on the core's outputs. The flow rows are listed in signoff/pending.

@@ -109,3 +109,8 @@ encoder-spice-check: $(LOGIC_SPICE)/encoder_gates.spice
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD) $(LOGIC_SPICE)/encoder_gates* $(LOGIC_SPICE)/sg13g2_blackbox.v
+
+# stock OpenROAD flow on adc4_logic, in build/flow
+.PHONY: flow
+flow:
+	bash $(LOGIC_ROOT)/flow/run.sh $(LOGIC_ROOT)/build/flow
