@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 9
      - Reset released asynchronously or pulsed mid-ramp loses the one-hot token.
      - serious
-     - Two-flop reset synchroniser; RST_N low for at least 2 cycles; CAL_DONE on edge 70.
+     - Two-flop reset synchroniser; RST_N low for at least 2 cycles; CAL_DONE on edge 72.
      - Logic testbench (reset at several phases, short pulse mid-ramp, TAP one-hot each cycle). The adc bench checks TAP one-hot on every calibration edge. The ss_cold short-reset adc case is not run yet.
    * - 10
      - CAL_DONE rises before D is valid.

@@ -15,16 +15,20 @@ module adc4_logic (
 
   logic        sync_rst_n;
   logic [59:0] q_reg;
+  logic [59:0] mask;
+  logic        done;
 
-  // Q register, shared by engine and encoder
+  // The engine registers Q itself together with its window masks, and the encoder takes its own
+  // copies of EN and CAL_DONE, so that the port registers drive only their pins. Q is masked
+  // before its register, which leaves the encoder's first stage only the count.
   always_ff @(posedge CLK or negedge sync_rst_n)
     if (!sync_rst_n) q_reg <= '0;
-    else             q_reg <= Q;
+    else             q_reg <= Q & mask;
 
   cal_engine engine (
     .clk        (CLK),
     .rst_n      (RST_N),
-    .q          (q_reg),
+    .q          (Q),
     .tap        (TAP),
     .park_lo    (PARK_LO),
     .park_hi    (PARK_HI),
@@ -32,6 +36,8 @@ module adc4_logic (
     .calmode    (CALMODE),
     .cal_done   (CAL_DONE),
     .cal_err    (CAL_ERR),
+    .mask       (mask),
+    .done       (done),
     .sync_rst_n (sync_rst_n)
   );
 
@@ -39,8 +45,8 @@ module adc4_logic (
     .clk      (CLK),
     .rst_n    (sync_rst_n),
     .q        (q_reg),
-    .en       (EN),
-    .cal_done (CAL_DONE),
+    .en       ('1),
+    .cal_done (done),
     .d        (D)
   );
 

@@ -1,11 +1,9 @@
-// Start-up calibration of adc4. The engine ramps the 65-tap ladder one tap per cycle and gives each
-// threshold, in ascending order, the free comparator whose first high lies closest to it. A
-// comparator of group j sees the ramp only through its window, taps 4j - 12 to 4j + 12, so one that
-// is already high at the window's lowest tap or still low at its highest is no candidate. Free
-// comparators sit on a stack ordered by trip tap, so a pending threshold either takes the first
-// comparator that trips above it or pops the stack top once the ramp passes the top's mirror tap.
-// Counts over each tap's first highs trail the ramp by one or two cycles, and the last tap is
-// resolved on the edge that loads EN.
+// Start-up calibration of adc4. The engine ramps the ladder one tap per cycle and gives each
+// threshold, in ascending order, the free comparator whose first high lies closest to it. First
+// highs are counted in two pipeline stages, then one stage per tap decides which pending thresholds
+// take a first high of that tap and whether the head threshold takes the top of a stack of free
+// taps instead. A last stage keeps every comparator's place on that stack, so the thresholds still
+// pending after tap 64 take the stack top together.
 module cal_engine (
   input  logic        clk,
   input  logic        rst_n,
@@ -17,17 +15,24 @@ module cal_engine (
   output logic        calmode,
   output logic        cal_done,
   output logic        cal_err,
+  output logic [59:0] mask,
+  output logic        done,
   output logic        sync_rst_n
 );
 
   localparam int COMPARATORS = 60;
-  localparam int BLOCKS = 8;
-  localparam int BLOCK = 8;
-  localparam int PADDED = BLOCKS * BLOCK;
+  localparam int GROUPS = 15;
 
-  function automatic logic [3:0] ones(input logic [BLOCK-1:0] bits);
-    ones = '0;
-    for (int j = 0; j < BLOCK; j++) ones = ones + 4'(bits[j]);
+  function automatic int window_low(int group);
+    return (4 * group - 12 < 0) ? 0 : 4 * group - 12;
+  endfunction
+
+  function automatic int window_high(int group);
+    return (4 * group + 12 > 64) ? 64 : 4 * group + 12;
+  endfunction
+
+  function automatic logic [2:0] ones(input logic [3:0] bits);
+    return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
   endfunction
 
   // reset synchroniser
@@ -38,350 +43,458 @@ module cal_engine (
     else        {sync_rst_n, rst_meta} <= {rst_meta, 1'b1};
 
   // sequencing
-  // After edge e the count is e - 2, so q holds the decision on tap count - 2.
+  // After edge e the count is e - 2. The arrival registers take Q's decision on tap count - 1,
+  // and each later stage works one tap further back.
   logic [6:0] count;
-  logic [6:0] step;
-  logic       ramp;
-  logic       finish;
-
-  assign step   = count - 7'd2;
-  assign ramp   = (count >= 7'd2) && (count <= 7'd66);
-  assign finish = (count == 7'd67);
 
   always_ff @(posedge clk or negedge sync_rst_n)
-    if (!sync_rst_n) count <= '0;
-    else if (count != 7'd68) count <= count + 7'd1;
+    if (!sync_rst_n)          count <= '0;
+    else if (count != 7'd70) count <= count + 7'd1;
 
-  // ladder tap
-  logic [64:0] tap_next;
+  // ladder tap and park lines, straight from their own registers
+  logic [6:0] tap_next;
 
-  assign tap_next = tap[64] ? tap : {tap[63:0], 1'b0};
+  assign tap_next = (count >= 7'd63) ? 7'd64 : count + 7'd1;
 
   always_ff @(posedge clk or negedge sync_rst_n)
-    if (!sync_rst_n) tap <= 65'd1;
-    else             tap <= tap_next;
+    if (!sync_rst_n) begin
+      tap     <= 65'd1;
+      park_lo <= 15'b111111111111000;
+      park_hi <= '0;
+    end else begin
+      for (int k = 0; k <= 64; k++) tap[k] <= (tap_next == 7'(k));
+      for (int g = 1; g <= GROUPS; g++) begin
+        park_lo[g] <= tap_next < 7'(window_low(g));
+        park_hi[g] <= tap_next > 7'(window_high(g));
+      end
+    end
 
   // windows
-  // Each group's CAL node is parked at its window's lowest tap while the ramp is below the window
-  // and at its highest above it. The park lines are registered from the same next tap as TAP.
-  // Outputs are looked at only while the decided tap lies in the window, and a first high counts
-  // only above the window's lowest tap.
-  logic [15:1] park_lo_next, park_hi_next;
-  logic [15:1] in_window;
-  logic [15:1] recordable;
+  // A decision counts only while the decided tap lies in the group's window, and a first high
+  // only above the window's lowest tap. The masks are registered for the tap that Q decides in
+  // the next cycle.
+  logic [6:0]             step;
+  logic                   ramp;
+  logic [GROUPS:1]        in_window, recordable;
+  logic [GROUPS:1]        in_window_q, recordable_q;
+  logic [COMPARATORS-1:0] seen, arrival;
 
-  for (genvar g = 1; g <= 15; g++) begin : window
-    localparam int LOW  = (4 * g - 12 < 0) ? 0 : 4 * g - 12;
-    localparam int HIGH = (4 * g + 12 > 64) ? 64 : 4 * g + 12;
+  assign step = count;
+  assign ramp = count <= 7'd64;
 
-    if (LOW > 0) begin : below
-      assign park_lo_next[g] = ~|tap_next[64:LOW];
-    end else begin : bottom
-      assign park_lo_next[g] = 1'b0;
-    end
-
-    if (HIGH < 64) begin : above
-      assign park_hi_next[g] = |tap_next[64:HIGH + 1];
-    end else begin : top
-      assign park_hi_next[g] = 1'b0;
-    end
+  for (genvar g = 1; g <= GROUPS; g++) begin : window
+    localparam int LOW  = window_low(g);
+    localparam int HIGH = window_high(g);
 
     assign in_window[g]  = ramp && step >= 7'(LOW) && step <= 7'(HIGH);
     assign recordable[g] = ramp && step > 7'(LOW) && step <= 7'(HIGH);
   end
 
-  // reset: tap 0, groups 4 to 15 parked low
+  // first highs
   always_ff @(posedge clk or negedge sync_rst_n)
     if (!sync_rst_n) begin
-      park_lo <= 15'b111111111111000;
-      park_hi <= '0;
+      in_window_q  <= '0;
+      recordable_q <= '0;
+      seen         <= '0;
+      arrival      <= '0;
     end else begin
-      park_lo <= park_lo_next;
-      park_hi <= park_hi_next;
+      in_window_q  <= in_window;
+      recordable_q <= recordable;
+      for (int i = 0; i < COMPARATORS; i++) begin
+        if (q[i] && in_window_q[i / 4 + 1]) seen[i] <= 1'b1;
+        arrival[i] <= q[i] && recordable_q[i / 4 + 1] && !seen[i];
+      end
     end
 
-  // per-comparator state
-  logic [COMPARATORS-1:0] seen;
-  logic [COMPARATORS-1:0] window_q;
-  logic [COMPARATORS-1:0] tripped;
-  logic [COMPARATORS-1:0] taken;
-  logic [6:0]             trip_tap [COMPARATORS];
-  logic [5:0]             position [COMPARATORS];
+  // count, first stage
+  // The six groups whose windows hold a tap have different numbers modulo 6, so the counts of
+  // groups that share a residue are ORed into one slot and the six slots are added.
+  logic [GROUPS+1:0][2:0] group_count;
+  logic [GROUPS+1:0][3:0] pair_count;
+  logic [5:0][2:0]        slot_count;
+  logic [2:0][3:0]        slot_pair;
+  logic [11:0]            last_prefix;
+  logic                   below_last;
+  logic [COMPARATORS-1:0] arrival_a;
+  logic [GROUPS+1:0][3:0] pair_count_a;
+  logic [2:0][3:0]        slot_pair_a;
+  logic [11:0]            lower_than_last;
+  logic                   below_last_a;
 
-  // arrivals
-  // Stage 1 registers the block counts of a step, stage 2 the block offsets, stage 3 (two steps
-  // later) places each arrival on the stack.
-  logic [PADDED-1:0]        arrival, arrival1, arrival2;
-  logic [BLOCKS-1:0][3:0]   block_total, block_total1;
-  logic [BLOCKS-1:0][5:0]   block_offset, block_offset2;
-  logic [6:0]               arrivals_prev;
-  logic                     any_arrival;
-  logic [5:0]               first_arrival;
-  logic [5:0]               first_index_last;
-  logic                     arrival_below_last;
-  logic [BLOCKS-1:0]        block_any;
-  logic [BLOCKS-1:0][2:0]   block_first;
-
-  for (genvar i = 0; i < COMPARATORS; i++) begin : window_filter
-    assign window_q[i] = q[i] && recordable[i / 4 + 1] && !seen[i];
-  end
-
-  assign arrival     = PADDED'(window_q);
-  assign any_arrival = |arrival;
-
-  for (genvar k = 0; k < BLOCKS; k++) begin : block
-    assign block_total[k] = ones(arrival[k * BLOCK +: BLOCK]);
-    assign block_any[k]   = |arrival[k * BLOCK +: BLOCK];
-    always @* begin
-      block_first[k] = '0;
-      for (int j = BLOCK - 1; j >= 0; j--)
-        if (arrival[k * BLOCK + j]) block_first[k] = 3'(j);
+  always @* begin
+    group_count = '0;
+    for (int g = 1; g <= GROUPS; g++) group_count[g] = ones(arrival[4 * g - 4 +: 4]);
+    pair_count[0] = '0;
+    for (int g = 1; g <= GROUPS + 1; g++) pair_count[g] = 4'(group_count[g]) + 4'(group_count[g - 1]);
+    for (int r = 0; r < 6; r++) begin
+      slot_count[r] = '0;
+      for (int g = 1; g <= GROUPS; g++) if (g % 6 == r) slot_count[r] |= group_count[g];
     end
+    for (int k = 0; k < 3; k++) slot_pair[k] = 4'(slot_count[2 * k]) + 4'(slot_count[2 * k + 1]);
+    for (int i = 0; i < 12; i++) last_prefix[i] = |(arrival[11:0] & 12'((1 << (i + 1)) - 1));
   end
 
-  // an arrival below the lowest index of the last group, decoded from a register
-  logic [COMPARATORS-1:0] below_last;
-
-  for (genvar i = 0; i < COMPARATORS; i++) begin : below
-    assign below_last[i] = 6'(i) < first_index_last;
-  end
-
-  assign arrival_below_last = |(arrival[COMPARATORS-1:0] & below_last);
-
-  always @* begin
-    first_arrival = '0;
-    for (int k = BLOCKS - 1; k >= 0; k--)
-      if (block_any[k]) first_arrival = {3'(k), block_first[k]};
-  end
-
-  // previous step's count and block offsets, as balanced sums
-  logic [4:0] pair_sum [4];
-  logic [5:0] quad_sum [2];
-
-  always @* begin
-    for (int p = 0; p < 4; p++) pair_sum[p] = 5'(block_total1[2 * p]) + 5'(block_total1[2 * p + 1]);
-    for (int p = 0; p < 2; p++) quad_sum[p] = 6'(pair_sum[2 * p]) + 6'(pair_sum[2 * p + 1]);
-    arrivals_prev = 7'(quad_sum[0]) + 7'(quad_sum[1]);
-    block_offset[0] = '0;
-    block_offset[1] = 6'(block_total1[0]);
-    block_offset[2] = 6'(pair_sum[0]);
-    block_offset[3] = 6'(pair_sum[0]) + 6'(block_total1[2]);
-    block_offset[4] = quad_sum[0];
-    block_offset[5] = quad_sum[0] + 6'(block_total1[4]);
-    block_offset[6] = quad_sum[0] + 6'(pair_sum[2]);
-    block_offset[7] = quad_sum[0] + 6'(pair_sum[2]) + 6'(block_total1[6]);
-  end
+  // Threshold 1 breaks a tie by index. Its lower candidate is the lowest index of the last tap
+  // with first highs, which lies at tap 4 or below and so among the first 12 comparators.
+  assign below_last = |(arrival[11:0] & lower_than_last);
 
   always_ff @(posedge clk or negedge sync_rst_n)
     if (!sync_rst_n) begin
-      arrival1      <= '0;
-      arrival2      <= '0;
-      block_total1  <= '0;
-      block_offset2 <= '0;
+      arrival_a       <= '0;
+      pair_count_a    <= '0;
+      slot_pair_a     <= '0;
+      below_last_a    <= 1'b0;
+      lower_than_last <= '1;
     end else begin
-      arrival1      <= arrival;
-      arrival2      <= arrival1;
-      block_total1  <= block_total;
-      block_offset2 <= block_offset;
+      arrival_a    <= arrival;
+      pair_count_a <= pair_count;
+      slot_pair_a  <= slot_pair;
+      below_last_a <= below_last;
+      lower_than_last <= ~last_prefix & ({12{last_prefix[11]}} | lower_than_last);
     end
 
-  // assignment state
-  // head_base is the head threshold before the takes of the previous step are counted in.
-  logic [4:0]             head_base;
-  logic [4:0]             takers_prev;
-  logic                   tentative_prev;
-  logic                   release_prev;
-  logic                   takes_prev;
-  logic                   upper_side;
-  logic [5:0]             stack_size;
-  logic [5:0]             group_top;
-  logic [4:0]             take_limit;
-  logic [COMPARATORS-1:0] pop_candidates;
+  // count, second stage: the tap's total and the first highs above each group
+  logic [4:0]             total;
+  logic [GROUPS:0][4:0]   higher;
+  logic [GROUPS:0][4:0]   upto;
+  logic [COMPARATORS-1:0] arrival_b;
+  logic [4:0]             total_b;
+  logic [16:1]            at_least_b;
+  logic [GROUPS:0][4:0]   higher_b;
+  logic [GROUPS:0][4:0]   upto_b;
+
+  always @* begin
+    total = 5'(slot_pair_a[0]) + 5'(slot_pair_a[1]) + 5'(slot_pair_a[2]);
+    higher[0] = '0;
+    for (int g = 1; g <= GROUPS; g++)
+      higher[g] = 5'((g + 2 <= 16) ? pair_count_a[g + 2] : 4'd0)
+                  + 5'((g + 4 <= 16) ? pair_count_a[g + 4] : 4'd0)
+                  + 5'((g + 6 <= 16) ? pair_count_a[g + 6] : 4'd0);
+    upto[0] = '0;
+    for (int g = 1; g <= GROUPS; g++)
+      upto[g] = 5'(pair_count_a[g]) + 5'((g >= 3) ? pair_count_a[g - 2] : 4'd0)
+                + 5'((g >= 5) ? pair_count_a[g - 4] : 4'd0);
+  end
+
+  always_ff @(posedge clk or negedge sync_rst_n)
+    if (!sync_rst_n) begin
+      arrival_b    <= '0;
+      total_b      <= '0;
+      at_least_b   <= '0;
+      higher_b     <= '0;
+      upto_b       <= '0;
+    end else begin
+      arrival_b    <= arrival_a;
+      total_b      <= total;
+      for (int k = 1; k <= 16; k++) at_least_b[k] <= total >= 5'(k);
+      higher_b     <= higher;
+      upto_b       <= upto;
+    end
+
+  // step constants
+  // For the tap that the decision stage handles next: whether a threshold becomes pending after
+  // it, the head's mirror base once every pending threshold is served, and whether that head
+  // then meets a tap pushed here on the next tap.
+  logic       deciding, placing, finishing;
+  logic [6:0] decision_tap;
+  logic       activate;
+  logic [6:0] push_base;
+  logic       push_meets;
+  logic       last_tap;
+
+  function automatic int served(int t);
+    if (t == 0) return 0;
+    return ((t - 1) / 4 > 15) ? 15 : (t - 1) / 4;
+  endfunction
+
+  always_ff @(posedge clk or negedge sync_rst_n)
+    if (!sync_rst_n) begin
+      deciding     <= 1'b0;
+      placing      <= 1'b0;
+      finishing    <= 1'b0;
+      decision_tap <= '0;
+      activate     <= 1'b0;
+      push_base    <= '0;
+      push_meets   <= 1'b0;
+      last_tap     <= 1'b0;
+    end else begin
+      deciding     <= (count >= 7'd3) && (count <= 7'd67);
+      placing      <= (count >= 7'd4) && (count <= 7'd68);
+      finishing    <= count == 7'd68;
+      decision_tap <= count - 7'd3;
+      activate     <= 1'b0;
+      push_base    <= '0;
+      push_meets   <= 1'b0;
+      for (int t = 0; t <= 64; t++)
+        if (count - 7'd3 == 7'(t)) begin
+          activate   <= (t % 4 == 0) && t >= 4 && t <= 60;
+          push_base  <= 7'(8 * (served(t) + 1) - t);
+          push_meets <= 4 * (served(t) + 1) == t;
+        end
+      last_tap <= (count - 7'd3 == 7'd64);
+    end
+
+  // decision state
+  // pending: thresholds below the tap still without a comparator, also kept one-hot. mirror_base
+  // is 8h + 1 - tap for head threshold h, so h reaches its mirror when mirror_base equals the top's
+  // tap. upper_side: the previous threshold took a comparator above its own target.
+  logic [3:0]  pending;
+  logic [15:0] pending_hot;
+  logic [6:0]  mirror_base;
+  logic        at_mirror;
+  logic        upper_side;
+  logic        first_threshold;
+
+  // stack of free taps: top and next in registers, the rest in a ring of 16
+  logic       top_valid, next_valid;
+  logic [6:0] top_tap, next_tap;
+  logic [3:0] top_count, next_count;
+  logic [3:0] ring_pointer;
+  logic       ring_valid [16];
+  logic [6:0] ring_tap [16];
+  logic [3:0] ring_count [16];
 
   // step decision
-  logic [3:0]             activated;
-  logic                   tentative_now;
-  logic [4:0]             taken_prev;
-  logic [6:0]             left_prev;
-  logic                   tentative_kept;
-  logic [4:0]             head;
-  logic                   tie_release;
-  logic                   release_now;
-  logic [5:0]             size_now;
-  logic signed [8:0]      mirror;
-  logic                   mirror_valid;
-  logic [COMPARATORS-1:0] at_mirror;
-  logic                   match;
-  logic                   tie_upper;
-  logic                   pop;
-  logic [4:0]             pending;
-  logic [4:0]             takers;
-
-  for (genvar i = 0; i < COMPARATORS; i++) begin : mirror_match
-    assign at_mirror[i] = tripped[i] && !taken[i] && trip_tap[i] == mirror[6:0];
-  end
+  logic [16:0] total_at_least;
+  logic [15:0] total_hot;
+  logic [15:0] left_hot;
+  logic        any;
+  logic        more, fill;
+  logic        upper_wins;
+  logic        upper_next, first_next;
+  logic        pop;
+  logic        push;
+  logic        takes;
+  logic        exhaust;
+  logic        quiet_meets;
+  logic [3:0]  pending_left, pending_next;
+  logic [15:0] pending_left_hot;
+  logic [6:0]  mirror_quiet, mirror_taken;
+  logic [4:0]  surplus;
+  logic [3:0]  surplus_kept, surplus_popped;
+  logic [3:0]  ring_below;
 
   always @* begin
-    activated     = (step == 7'd0) ? 4'd0 : 4'((step - 7'd1) >> 2);
-    // threshold step / 4 joins the takers at its own tap, as a lower candidate
-    tentative_now = (step[1:0] == 2'd0) && (step != 7'd0) && (step <= 7'd60);
+    total_at_least = {at_least_b, 1'b1};
+    for (int k = 0; k < 16; k++) total_hot[k] = total_at_least[k] && !total_at_least[k + 1];
+    for (int j = 0; j < 16; j++) begin
+      left_hot[j] = 1'b0;
+      for (int k = 0; j + k < 16; k++) left_hot[j] |= pending_hot[j + k] && total_hot[k];
+    end
+    more = 1'b0;
+    fill = 1'b0;
+    for (int k = 0; k < 16; k++) begin
+      more |= pending_hot[k] && total_at_least[k + 1];
+      fill |= pending_hot[k] && total_at_least[k];
+    end
+  end
 
-    // previous step, now that its arrival count is known
-    taken_prev     = (arrivals_prev < 7'(takers_prev)) ? arrivals_prev[4:0] : takers_prev;
-    left_prev      = arrivals_prev - 7'(taken_prev);
-    tentative_kept = tentative_prev && (arrivals_prev >= 7'(takers_prev));
-    head           = head_base + taken_prev - 5'(release_prev);
+  assign any        = total_at_least[1];
+  assign pop = at_mirror && !(any && upper_wins);
 
-    // Threshold j was handed the first leftover at tap 4j. It gives that comparator back when a
-    // comparator trips at tap 4j + 1 and the tie rule prefers the upper side.
-    tie_release = (step == 7'd5) ? arrival_below_last : upper_side;
-    release_now = tentative_kept && any_arrival && tie_release;
-    size_now    = stack_size + left_prev[5:0] + 6'(release_now);
+  // every pending threshold is served and first highs are left over
+  assign push    = pop ? fill : more;
+  assign takes   = any && (pop ? !(pending_hot[0] || pending_hot[1]) : !pending_hot[0]);
+  assign exhaust = pop && top_count == 4'd1;
 
-    // pop when the stack top sits at the head's mirror tap
-    mirror       = $signed({1'b0, head_base, 3'b001}) - $signed({2'b00, step});
-    mirror_valid = (mirror >= 0) && (mirror <= 64);
-    match        = |at_mirror && mirror_valid;
+  // Any step that serves a threshold moves the head's mirror at least 8 taps on, so only a
+  // quiet step or a push can bring the mirror to the next tap.
+  // Values that do not wait for pop and push are formed first and selected at the end.
+  assign quiet_meets      = top_valid && mirror_base - 7'd1 == top_tap;
+  assign pending_left     = pending - total_b[3:0] + 4'(activate);
+  assign pending_left_hot = activate ? {left_hot[14:0], 1'b0} : left_hot;
+  assign pending_next     = push ? 4'(activate) : pending_left - 4'(pop);
+  assign mirror_quiet     = mirror_base + {total_b[3:0], 3'b000} - 7'd1;
+  assign mirror_taken     = mirror_quiet + 7'd8;
 
-    // On a tie between a candidate below and one above, threshold j follows the side that j - 1
-    // took, which is what "nearest to 4 taps above the previous choice" reduces to. Threshold 1 uses
-    // tap 0.5 as the previous choice, so its reference is its own target and the index decides.
-    tie_upper = (head_base == 5'd1) ? arrival_below_last : upper_side;
-    pop = ramp && !takes_prev && (head_base <= 5'(activated)) && match
-          && !(any_arrival && tie_upper);
+  assign surplus        = total_b - 5'(pending);
+  assign surplus_kept   = (surplus > 5'd15) ? 4'd15 : surplus[3:0];
+  assign surplus_popped = (surplus > 5'd14) ? 4'd15 : surplus[3:0] + 4'd1;
+  assign ring_below     = ring_pointer - 4'd1;
 
-    pending = (5'(activated) + 5'd1 > head + 5'(pop))
-              ? 5'(activated) + 5'd1 - head - 5'(pop) : 5'd0;
-    takers  = pending + 5'(tentative_now) + 5'(release_now);
+  // Which side wins a tie at the mirror is registered for the next tap: threshold 1 goes by index
+  // and every later one by the side its predecessor took.
+  assign first_next = first_threshold && !(deciding && (takes || pop));
+  assign upper_next = (deciding && takes) ? 1'b1 : (deciding && pop) ? 1'b0 : upper_side;
+
+  always_ff @(posedge clk or negedge sync_rst_n)
+    if (!sync_rst_n) begin
+      upper_side      <= 1'b0;
+      first_threshold <= 1'b1;
+      upper_wins      <= 1'b0;
+    end else begin
+      upper_side      <= upper_next;
+      first_threshold <= first_next;
+      upper_wins      <= first_next ? below_last_a : upper_next;
+    end
+
+  always_ff @(posedge clk or negedge sync_rst_n)
+    if (!sync_rst_n) begin
+      pending         <= '0;
+      pending_hot     <= 16'd1;
+      mirror_base     <= 7'd9;
+      at_mirror       <= 1'b0;
+      top_valid       <= 1'b0;
+      next_valid      <= 1'b0;
+      top_tap         <= '0;
+      next_tap        <= '0;
+      top_count       <= '0;
+      next_count      <= '0;
+      ring_pointer    <= '0;
+      for (int k = 0; k < 16; k++) begin
+        ring_valid[k] <= 1'b0;
+        ring_tap[k]   <= '0;
+        ring_count[k] <= '0;
+      end
+    end else if (deciding) begin
+      pending     <= pending_next;
+      pending_hot <= push ? 16'd1 << activate : pop ? pending_left_hot >> 1 : pending_left_hot;
+      mirror_base <= push ? push_base : pop ? mirror_taken : mirror_quiet;
+      at_mirror   <= push ? push_meets : quiet_meets && !any && !pop;
+
+      // The slot above the ring takes next on every step and is kept only by a push.
+      ring_valid[ring_pointer] <= next_valid;
+      ring_tap[ring_pointer]   <= next_tap;
+      ring_count[ring_pointer] <= next_count;
+
+      // next and the pointer are chosen by exhaust first, since push settles last
+      if (push) begin
+        if (!exhaust) begin
+          ring_pointer <= ring_pointer + 4'd1;
+          next_valid   <= top_valid;
+          next_tap     <= top_tap;
+          next_count   <= top_count - 4'(pop);
+        end
+      end else if (exhaust) begin
+        ring_pointer <= ring_below;
+        next_valid   <= ring_valid[ring_below];
+        next_tap     <= ring_tap[ring_below];
+        next_count   <= ring_count[ring_below];
+      end
+
+      if (push) begin
+        top_valid <= 1'b1;
+        top_tap   <= decision_tap;
+        top_count <= pop ? surplus_popped : surplus_kept;
+      end else if (exhaust) begin
+        top_valid <= next_valid;
+        top_tap   <= next_tap;
+        top_count <= next_count;
+      end else if (pop)
+        top_count <= top_count - 4'd1;
+    end
+
+  // events for the placement stage
+  // A stacked comparator keeps its place counted from the stack bottom. A pop takes the places at
+  // or above reach, and on the last tap so do the thresholds still pending.
+  logic [COMPARATORS-1:0] arrival_e;
+  logic [5:0]             stack_size;
+  (* keep *) logic [5:0]        size_popped;
+  (* keep *) logic signed [6:0] size_grown;
+  (* keep *) logic [5:0]        base_kept [GROUPS + 1], base_popped [GROUPS + 1];
+  (* keep *) logic [2:0]        keep_kept [GROUPS + 1], keep_popped [GROUPS + 1];
+  logic [5:0]             reach_e;
+  logic                   short_e;
+  logic [5:0]             base_e [GROUPS + 1];
+  logic [2:0]             keep_e [GROUPS + 1];
+
+  function automatic logic [2:0] clip4(input logic signed [6:0] value);
+    return (value <= 0) ? 3'd0 : (value >= 4) ? 3'd4 : value[2:0];
+  endfunction
+
+  assign size_popped = stack_size - 6'd1;
+  assign size_grown  = 7'(stack_size) + 7'(total_b) - 7'(pending);
+
+  // Of the tap's first highs, the first pending - pop by index are taken and the rest are stacked.
+  // base is the stack size under a group's stacked ones and keep their number, at most 4.
+  always @* begin
+    for (int g = 0; g <= GROUPS; g++) begin
+      base_kept[g]   = stack_size + 6'(higher_b[g]);
+      base_popped[g] = size_popped + 6'(higher_b[g]);
+      keep_kept[g]   = clip4(7'(upto_b[g]) - 7'(pending));
+      keep_popped[g] = clip4(7'(upto_b[g]) - 7'(pending) + 7'sd1);
+    end
   end
 
   always_ff @(posedge clk or negedge sync_rst_n)
     if (!sync_rst_n) begin
-      head_base        <= 5'd1;
-      takers_prev      <= '0;
-      tentative_prev   <= 1'b0;
-      release_prev     <= 1'b0;
-      takes_prev       <= 1'b0;
-      upper_side       <= 1'b0;
-      first_index_last <= '0;
-      stack_size       <= '0;
-      group_top        <= '0;
-      take_limit       <= '0;
-      pop_candidates   <= '0;
-    end else if (ramp) begin
-      head_base      <= head + 5'(pop);
-      takers_prev    <= takers;
-      tentative_prev <= tentative_now;
-      release_prev   <= release_now;
-      takes_prev     <= any_arrival && (takers != 5'd0);
-      if (tentative_kept)                      upper_side <= release_now;
-      else if (any_arrival && pending != 5'd0) upper_side <= 1'b1;
-      else if (pop)                            upper_side <= 1'b0;
-      if (any_arrival) first_index_last <= first_arrival;
-      stack_size     <= size_now - 6'(pop);
-      group_top      <= stack_size + arrivals_prev[5:0] - 6'd1;
-      take_limit     <= taken_prev - 5'(release_now);
-      pop_candidates <= pop ? at_mirror : '0;
+      arrival_e  <= '0;
+      stack_size <= '0;
+      reach_e    <= '0;
+      short_e    <= 1'b0;
+      for (int g = 0; g <= GROUPS; g++) begin
+        base_e[g] <= '0;
+        keep_e[g] <= '0;
+      end
+    end else if (deciding) begin
+      arrival_e  <= arrival_b;
+      stack_size <= push ? size_grown[5:0] : pop ? size_popped : stack_size;
+      if (last_tap && !push) begin
+        reach_e <= size_grown[6] ? 6'd0 : size_grown[5:0];
+        short_e <= size_grown[6];
+      end else
+        reach_e <= pop ? size_popped : stack_size;
+      for (int g = 0; g <= GROUPS; g++) begin
+        base_e[g] <= pop ? base_popped[g] : base_kept[g];
+        keep_e[g] <= !push ? 3'd0 : pop ? keep_popped[g] : keep_kept[g];
+      end
+    end else
+      arrival_e <= '0;
+
+  // placement
+  // The first highs of a tap that no pending threshold takes are stacked with the lowest index on
+  // top, so place counts the tap's higher indices up from the stack size.
+  logic [COMPARATORS-1:0] stacked, used;
+  logic [5:0]             place [COMPARATORS];
+  logic [COMPARATORS-1:0] used_next;
+
+  for (genvar i = 0; i < COMPARATORS; i++) begin : placing_comparator
+    localparam int G = i / 4 + 1;
+    localparam int MEMBER = i % 4;
+    logic [1:0] own_above;
+    logic       stacks, popped;
+
+    if (MEMBER == 3) begin : highest
+      assign own_above = '0;
+    end else begin : lower_member
+      assign own_above = 2'(ones(4'(arrival_e[4 * G - 1 : i + 1])));
     end
 
-  // stack placement
-  // The arrivals of two steps back get their stack positions; the first take_limit of them by
-  // index went to pending thresholds. A pop takes the lowest index at the mirror tap, marked a step
-  // late because the next pop cannot come within eight steps.
-  logic signed [6:0]       take_room [BLOCKS];
-  logic [5:0]              block_top [BLOCKS];
-  logic [COMPARATORS-1:0]  placed_taken;
-  logic [COMPARATORS-1:0]  popped;
-  logic [COMPARATORS-1:0]  popped_below;
-  logic [2:0]              local2 [COMPARATORS];
-
-  for (genvar k = 0; k < BLOCKS; k++) begin : block_place
-    assign take_room[k] = $signed(7'(take_limit)) - $signed(7'(block_offset2[k]));
-    assign block_top[k] = group_top - block_offset2[k];
-  end
-
-  // lower candidate present, as a block-level and an in-block prefix
-  logic [PADDED-1:0] candidates;
-  logic [BLOCKS-1:0] block_candidate, candidate_in_lower_block;
-
-  assign candidates = PADDED'(pop_candidates);
-
-  always @* begin
-    for (int k = 0; k < BLOCKS; k++) block_candidate[k] = |candidates[k * BLOCK +: BLOCK];
-    candidate_in_lower_block[0] = 1'b0;
-    for (int k = 1; k < BLOCKS; k++)
-      candidate_in_lower_block[k] = candidate_in_lower_block[k - 1] | block_candidate[k - 1];
-    for (int i = 0; i < COMPARATORS; i++)
-      popped_below[i] = candidate_in_lower_block[i / BLOCK]
-                        | |(candidates[(i / BLOCK) * BLOCK +: BLOCK] & BLOCK'((1 << (i % BLOCK)) - 1));
-  end
-
-  for (genvar i = 0; i < COMPARATORS; i++) begin : comparator
-    localparam int K = i / BLOCK;
-    localparam logic [BLOCK-1:0] BELOW = BLOCK'((1 << (i % BLOCK)) - 1);
-
-    assign local2[i]       = 3'(ones(arrival2[K * BLOCK +: BLOCK] & BELOW));
-    assign placed_taken[i] = arrival2[i] && $signed({4'b0, local2[i]}) < take_room[K];
-    assign popped[i]       = pop_candidates[i] && !popped_below[i];
+    assign stacks = 3'(own_above) < keep_e[G];
+    assign popped = stacked[i] && place[i] >= reach_e;
+    assign used_next[i] = used[i] || popped || (arrival_e[i] && !stacks);
 
     always_ff @(posedge clk or negedge sync_rst_n)
       if (!sync_rst_n) begin
-        seen[i]     <= 1'b0;
-        tripped[i]  <= 1'b0;
-        taken[i]    <= 1'b0;
-        trip_tap[i] <= '0;
-        position[i] <= '0;
-      end else if (ramp) begin
-        if (q[i] && in_window[i / 4 + 1]) seen[i] <= 1'b1;
-        if (arrival[i])  tripped[i]  <= 1'b1;
-        if (arrival[i])  trip_tap[i] <= step;
-        if (arrival2[i]) position[i] <= block_top[K] - 6'(local2[i]);
-        if (placed_taken[i] || popped[i]) taken[i] <= 1'b1;
+        stacked[i] <= 1'b0;
+        used[i]    <= 1'b0;
+        place[i]   <= '0;
+      end else if (placing) begin
+        used[i] <= used_next[i];
+        if (arrival_e[i]) begin
+          stacked[i] <= stacks;
+          place[i]   <= base_e[G] + 6'(own_above);
+        end else if (popped)
+          stacked[i] <= 1'b0;
       end
   end
 
-  // final mask
-  // The last two steps are not marked yet, so they are resolved here together with the thresholds
-  // still pending, which take the top of the stack.
-  logic signed [6:0]      last_room [BLOCKS];
-  logic [6:0]             pileup_limit;
-  logic                   pileup;
-  logic                   final_err;
-  logic [COMPARATORS-1:0] final_en;
+  assign mask = used;
 
-  for (genvar k = 0; k < BLOCKS; k++) begin : block_last
-    assign last_room[k] = $signed(7'(takers_prev)) - $signed(7'(block_offset[k]));
-  end
-
-  assign pileup_limit = 7'(stack_size) + arrivals_prev;
-  assign pileup       = 7'(takers_prev) > arrivals_prev;
-  assign final_err    = 7'(takers_prev) > pileup_limit;
-
-  for (genvar i = 0; i < COMPARATORS; i++) begin : final_mask
-    localparam int K = i / BLOCK;
-    localparam logic [BLOCK-1:0] BELOW = BLOCK'((1 << (i % BLOCK)) - 1);
-    logic [2:0] local1;
-    logic [5:0] place;
-
-    assign local1 = 3'(ones(arrival1[K * BLOCK +: BLOCK] & BELOW));
-    assign place  = arrival2[i] ? block_top[K] - 6'(local2[i]) : position[i];
-    assign final_en[i] = tripped[i]
-        && (taken[i] || placed_taken[i] || popped[i]
-            || (arrival1[i] && $signed({4'b0, local1}) < last_room[K])
-            || (!arrival1[i] && pileup && 7'(place) + 7'(takers_prev) >= pileup_limit));
-  end
-
+  // outputs to the core and the pins, each from its own register
   always_ff @(posedge clk or negedge sync_rst_n)
     if (!sync_rst_n) begin
       en       <= '1;
       calmode  <= 1'b1;
       cal_done <= 1'b0;
       cal_err  <= 1'b0;
-    end else if (finish) begin
-      en       <= final_en;
+      done     <= 1'b0;
+    end else if (finishing) begin
+      en       <= used_next;
       calmode  <= 1'b0;
       cal_done <= 1'b1;
-      cal_err  <= final_err;
+      cal_err  <= short_e;
+      done     <= 1'b1;
     end
 
 endmodule

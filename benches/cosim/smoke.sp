@@ -58,7 +58,7 @@ cd2 d2 0 2f
 
 .control
 set num_threads=1
-tran 5p 200n
+tran 5p 210n
 let passed = 0
 let failed = 0
 * arrival after an edge: 0.5 ns in the wrapper plus half of the 75 ps output ramp
@@ -106,8 +106,8 @@ else
 end
 
 meas tran got when v(calm)=0.6 fall=1
-let after = got - 10e-9 - 70 * 2.5e-9
-echo "CALMODE falls $&after s after edge 70"
+let after = got - 10e-9 - 72 * 2.5e-9
+echo "CALMODE falls $&after s after edge 72"
 if abs(after - arrival) < tolerance
   let passed = passed + 1
 else
@@ -116,8 +116,8 @@ else
 end
 
 meas tran got when v(done)=0.6 rise=1
-let after = got - 10e-9 - 70 * 2.5e-9
-echo "CAL_DONE rises $&after s after edge 70"
+let after = got - 10e-9 - 72 * 2.5e-9
+echo "CAL_DONE rises $&after s after edge 72"
 if abs(after - arrival) < tolerance
   let passed = passed + 1
 else
@@ -126,8 +126,8 @@ else
 end
 
 meas tran got when v(err)=0.6 rise=1
-let after = got - 10e-9 - 70 * 2.5e-9
-echo "CAL_ERR rises $&after s after edge 70"
+let after = got - 10e-9 - 72 * 2.5e-9
+echo "CAL_ERR rises $&after s after edge 72"
 if abs(after - arrival) < tolerance
   let passed = passed + 1
 else
@@ -136,8 +136,8 @@ else
 end
 
 meas tran got when v(en4)=0.6 fall=1
-let after = got - 10e-9 - 70 * 2.5e-9
-echo "EN4 falls $&after s after edge 70"
+let after = got - 10e-9 - 72 * 2.5e-9
+echo "EN4 falls $&after s after edge 72"
 if abs(after - arrival) < tolerance
   let passed = passed + 1
 else
@@ -146,8 +146,8 @@ else
 end
 
 meas tran got when v(d2)=0.6 rise=1
-let after = got - 10e-9 - 74 * 2.5e-9
-echo "D2 rises $&after s after edge 74"
+let after = got - 10e-9 - 76 * 2.5e-9
+echo "D2 rises $&after s after edge 76"
 if abs(after - arrival) < tolerance
   let passed = passed + 1
 else

@@ -3,8 +3,8 @@
 module tb_logic;
 
   localparam real PERIOD = 2.5;
-  localparam int DONE_EDGE = 70;
-  localparam int CODE_EDGE = 74;
+  localparam int DONE_EDGE = 72;
+  localparam int CODE_EDGE = 76;
   localparam int CONVERSIONS = 8;
   localparam int LAST_EDGE = CODE_EDGE + CONVERSIONS - 1;
   localparam int DIRECTED = 14;

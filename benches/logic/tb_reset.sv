@@ -100,7 +100,7 @@ module tb_reset;
     release_episode("after the reset in conversion", 1.6, 22);
 
     reset_episode("reset at tap 21", 0.7, 3);
-    release_episode("after the reset at tap 21", 2.2, 68);
+    release_episode("after the reset at tap 21", 2.2, 70);
 
     reset_episode("reset one edge before CAL_DONE", 0.2, 2);
     release_episode("after the reset one edge before CAL_DONE", 0.05, LAST_EDGE);

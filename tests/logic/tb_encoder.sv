@@ -61,10 +61,10 @@ module tb_encoder;
     repeat (3) @(posedge CLK);
     #(phase) RST_N = 1'b1;
     edge_count = 1;
-    for (int n = 1; n <= 76 + CONVERSIONS; n++) begin
+    for (int n = 1; n <= 78 + CONVERSIONS; n++) begin
       @(posedge CLK);
       #0.3;
-      if (n < 74) begin
+      if (n < 76) begin
         if (D !== 4'd0) begin
           errors++;
           if (errors < 10) $display("  edge %0d: D is %0d before the first conversion", n, D);

@@ -64,7 +64,7 @@ module tb_engine;
     repeat (3) @(posedge CLK);
     park_wrong = 0;
     #(phase) RST_N = 1'b1;
-    repeat (69) @(posedge CLK);
+    repeat (71) @(posedge CLK);
     #0.4;
     ok = (CAL_DONE === 1'b0) && (CALMODE === 1'b1) && (EN === {60{1'b1}});
     @(posedge CLK);

@@ -74,11 +74,11 @@ module tb_sequence;
     want_tap = (n < 2) ? 0 : (n - 2 > 64) ? 64 : n - 2;
     expect_bit("TAP index", tap_index(TAP) == want_tap, 1'b1, n);
     expect_parks(want_tap, n);
-    expect_bit("CALMODE", CALMODE, n < 70, n);
-    expect_bit("CAL_DONE", CAL_DONE, n >= 70, n);
-    expect_bit("CAL_ERR", CAL_ERR, (n >= 70) && expected_err, n);
-    expect_bit("EN", EN === ((n < 70) ? {60{1'b1}} : expected_mask()), 1'b1, n);
-    if (n < 74) expect_bit("D zero", D === 4'd0, 1'b1, n);
+    expect_bit("CALMODE", CALMODE, n < 72, n);
+    expect_bit("CAL_DONE", CAL_DONE, n >= 72, n);
+    expect_bit("CAL_ERR", CAL_ERR, (n >= 72) && expected_err, n);
+    expect_bit("EN", EN === ((n < 72) ? {60{1'b1}} : expected_mask()), 1'b1, n);
+    if (n < 76) expect_bit("D zero", D === 4'd0, 1'b1, n);
   endtask
 
   task automatic release_and_check(input real phase, input int last_edge);
@@ -118,7 +118,7 @@ module tb_sequence;
     // release at different phases of the clock
     foreach (phases[p]) begin
       hold_reset(3);
-      release_and_check(phases[p], 76);
+      release_and_check(phases[p], 78);
       finish_case($sformatf("release %.2f ns after an edge", phases[p]));
     end
 
@@ -128,7 +128,7 @@ module tb_sequence;
     #0.1 check_reset_state(0);
     repeat (2) @(posedge CLK);
     #0.2 check_reset_state(0);
-    release_and_check(1.1, 76);
+    release_and_check(1.1, 78);
     finish_case("reset in conversion, two-cycle reset");
 
     // short reset pulse in the middle of the ramp, then a clean second run
@@ -139,23 +139,23 @@ module tb_sequence;
     @(posedge CLK);
     @(posedge CLK);
     #0.2 check_reset_state(0);
-    release_and_check(1.9, 76);
+    release_and_check(1.9, 78);
     finish_case("reset pulse at tap 29");
 
     // reset pulse one edge before CAL_DONE
     hold_reset(3);
-    release_and_check(0.2, 69);
+    release_and_check(0.2, 71);
     #0.5 RST_N = 1'b0;
     #0.1 check_reset_state(0);
     repeat (3) @(posedge CLK);
-    release_and_check(2.3, 76);
-    finish_case("reset pulse at edge 69");
+    release_and_check(2.3, 78);
+    finish_case("reset pulse at edge 71");
 
-    // a second trip set with fewer than 15 comparators, so CAL_ERR is raised on edge 70
+    // a second trip set with fewer than 15 comparators, so CAL_ERR is raised on edge 72
     for (int i = 0; i < 60; i++) trip[i] = (i < 12) ? 5 * i : NEVER;
     reference();
     hold_reset(3);
-    release_and_check(1.4, 76);
+    release_and_check(1.4, 78);
     finish_case($sformatf("CAL_ERR set (expected CAL_ERR %0d)", expected_err));
 
     if (tap_glitches == 0) passed++;
