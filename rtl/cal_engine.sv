@@ -289,7 +289,7 @@ module cal_engine (
     end
   end
 
-  assign any        = total_at_least[1];
+  assign any = total_at_least[1];
   assign pop = at_mirror && !(any && upper_wins);
 
   // every pending threshold is served and first highs are left over
@@ -297,10 +297,7 @@ module cal_engine (
   assign takes   = any && (pop ? !(pending_hot[0] || pending_hot[1]) : !pending_hot[0]);
   assign exhaust = pop && top_count == 4'd1;
 
-  // Any step that serves a threshold moves the head's mirror at least 8 taps on, so only a
-  // quiet step or a push can bring the mirror to the next tap.
-  // Values that do not wait for pop and push are formed first and selected at the end.
-  assign quiet_meets      = top_valid && mirror_base - 7'd1 == top_tap;
+  // next state, formed before pop and push and selected by them at the end
   assign pending_left     = pending - total_b[3:0] + 4'(activate);
   assign pending_left_hot = activate ? {left_hot[14:0], 1'b0} : left_hot;
   assign pending_next     = push ? 4'(activate) : pending_left - 4'(pop);
@@ -311,6 +308,10 @@ module cal_engine (
   assign surplus_kept   = (surplus > 5'd15) ? 4'd15 : surplus[3:0];
   assign surplus_popped = (surplus > 5'd14) ? 4'd15 : surplus[3:0] + 4'd1;
   assign ring_below     = ring_pointer - 4'd1;
+
+  // Any step that serves a threshold moves the head's mirror at least 8 taps on, so only a
+  // quiet step or a push can bring the mirror to the next tap.
+  assign quiet_meets = top_valid && mirror_base - 7'd1 == top_tap;
 
   // Which side wins a tie at the mirror is registered for the next tap: threshold 1 goes by index
   // and every later one by the side its predecessor took.
@@ -385,14 +386,17 @@ module cal_engine (
     end
 
   // events for the placement stage
-  // A stacked comparator keeps its place counted from the stack bottom. A pop takes the places at
-  // or above reach, and on the last tap so do the thresholds still pending.
+  // A stacked comparator keeps its place counted from the stack bottom. A pop takes the place just
+  // under the stack size, and on the last tap the thresholds still pending take every place from
+  // reach up. The pop is applied in the placement stage, since it settles late here.
   logic [COMPARATORS-1:0] arrival_e;
   logic [5:0]             stack_size;
-  (* keep *) logic [5:0]        size_popped;
-  (* keep *) logic signed [6:0] size_grown;
-  (* keep *) logic [5:0]        base_kept [GROUPS + 1], base_popped [GROUPS + 1];
-  (* keep *) logic [2:0]        keep_kept [GROUPS + 1], keep_popped [GROUPS + 1];
+  logic [5:0]             size_popped;
+  logic signed [6:0]      size_grown;
+  logic [2:0]             keep_kept [GROUPS + 1], keep_popped [GROUPS + 1];
+  logic                   pop_e;
+  logic                   final_e;
+  logic [5:0]             top_e;
   logic [5:0]             reach_e;
   logic                   short_e;
   logic [5:0]             base_e [GROUPS + 1];
@@ -406,11 +410,9 @@ module cal_engine (
   assign size_grown  = 7'(stack_size) + 7'(total_b) - 7'(pending);
 
   // Of the tap's first highs, the first pending - pop by index are taken and the rest are stacked.
-  // base is the stack size under a group's stacked ones and keep their number, at most 4.
+  // keep counts a group's stacked ones, at most 4.
   always @* begin
     for (int g = 0; g <= GROUPS; g++) begin
-      base_kept[g]   = stack_size + 6'(higher_b[g]);
-      base_popped[g] = size_popped + 6'(higher_b[g]);
       keep_kept[g]   = clip4(7'(upto_b[g]) - 7'(pending));
       keep_popped[g] = clip4(7'(upto_b[g]) - 7'(pending) + 7'sd1);
     end
@@ -420,6 +422,9 @@ module cal_engine (
     if (!sync_rst_n) begin
       arrival_e  <= '0;
       stack_size <= '0;
+      pop_e      <= 1'b0;
+      final_e    <= 1'b0;
+      top_e      <= '0;
       reach_e    <= '0;
       short_e    <= 1'b0;
       for (int g = 0; g <= GROUPS; g++) begin
@@ -429,21 +434,24 @@ module cal_engine (
     end else if (deciding) begin
       arrival_e  <= arrival_b;
       stack_size <= push ? size_grown[5:0] : pop ? size_popped : stack_size;
-      if (last_tap && !push) begin
-        reach_e <= size_grown[6] ? 6'd0 : size_grown[5:0];
-        short_e <= size_grown[6];
-      end else
-        reach_e <= pop ? size_popped : stack_size;
+      pop_e      <= pop;
+      final_e    <= last_tap && !push;
+      top_e      <= size_popped;
+      reach_e    <= size_grown[6] ? 6'd0 : size_grown[5:0];
+      short_e    <= last_tap && !push && size_grown[6];
       for (int g = 0; g <= GROUPS; g++) begin
-        base_e[g] <= pop ? base_popped[g] : base_kept[g];
+        base_e[g] <= stack_size + 6'(higher_b[g]);
         keep_e[g] <= !push ? 3'd0 : pop ? keep_popped[g] : keep_kept[g];
       end
-    end else
+    end else begin
       arrival_e <= '0;
+      pop_e     <= 1'b0;
+      final_e   <= 1'b0;
+    end
 
   // placement
   // The first highs of a tap that no pending threshold takes are stacked with the lowest index on
-  // top, so place counts the tap's higher indices up from the stack size.
+  // top, so place counts the tap's higher indices up from the stack size left by the pop.
   logic [COMPARATORS-1:0] stacked, used;
   logic [5:0]             place [COMPARATORS];
   logic [COMPARATORS-1:0] used_next;
@@ -461,7 +469,7 @@ module cal_engine (
     end
 
     assign stacks = 3'(own_above) < keep_e[G];
-    assign popped = stacked[i] && place[i] >= reach_e;
+    assign popped = stacked[i] && ((pop_e && place[i] == top_e) || (final_e && place[i] >= reach_e));
     assign used_next[i] = used[i] || popped || (arrival_e[i] && !stacks);
 
     always_ff @(posedge clk or negedge sync_rst_n)
@@ -473,7 +481,7 @@ module cal_engine (
         used[i] <= used_next[i];
         if (arrival_e[i]) begin
           stacked[i] <= stacks;
-          place[i]   <= base_e[G] + 6'(own_above);
+          place[i]   <= base_e[G] + 6'(own_above) - 6'(pop_e);
         end else if (popped)
           stacked[i] <= 1'b0;
       end
