@@ -105,7 +105,7 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 16
      - A placed estimate puts the engine's worst path at 8.3 ns at the slow corner, against a 2.5 ns clock.
      - serious
-     - The engine is to be restructured together with its OpenROAD run. The flow bench now exists, and its first run confirmed the finding (-5.18 ns of setup slack at the slow corner after global routing). The engine has not been restructured yet.
+     - The flow bench's first run confirmed the finding (-5.18 ns of setup slack at the slow corner after global routing). The engine was then restructured into two count stages, a decision stage that handles one tap per cycle and a placement stage, with the outputs to the core in registers of their own, which moves CAL_DONE to edge 72. Its flow runs brought the slow corner's setup slack after global routing to -0.68 ns (the fast corner's is +0.23 ns with placement parasitics), but none has finished detailed routing within the flow's time (Design failures, "Calibration engine slower than the clock").
      - The flow bench's ``flow_setup`` row, still listed in signoff/pending.
    * - 17
      - The cell schematics placed every device on a grid joined by labels, so they showed no circuit.

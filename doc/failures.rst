@@ -188,4 +188,39 @@ The first run of the flow bench (the kit's stock OpenROAD flow, slow and fast Li
 
 The run was stopped in detailed routing. Its first pass took 6 minutes on 3 threads and left 6,385 violations, so the flow does not fit its time with this netlist either.
 
-Still open: the engine has to be restructured so that no step decision needs a wide count or a 60-way compare in the same cycle, with port-only registers on the core's outputs. The flow rows are listed in signoff/pending.
+The engine was then rebuilt around one decision per tap (rtl/cal_engine.sv). Q goes straight into the engine's own arrival registers, masked by the group windows, and the first highs of a tap are counted in two pipeline stages. The groups whose windows hold a tap, six at most, have different numbers modulo 6, so their counts are ORed into six slots before they are added. The decision stage handles one tap per cycle. It keeps the pending thresholds (binary and one-hot), the head's mirror base 8h + 1 − tap and a stack of free taps with their free counts, the top two in registers and the rest in a ring of 16. The head takes the stack top when its mirror base equals the top's tap, a match that is registered one tap ahead, and otherwise every pending threshold takes a first high of the tap. A placement stage keeps each stacked comparator's place counted from the stack bottom, so the thresholds still pending after tap 64 take the top places together. TAP, PARK_LO, PARK_HI, EN and CALMODE come from registers that drive only their ports, and the encoder has its own copies of EN and CAL_DONE. The count and placement stages move CAL_DONE, EN and CALMODE from edge 70 to edge 72 after reset release, which is the specification's limit. The engine testbench (2,415 cases against the reference rule), the sequence and encoder tests and the logic bench pass, and the window fault still fails the logic bench.
+
+Each version went through the flow bench's flow on 3 threads. None of these runs reached its end, so the table gives the last stage that each one finished.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - Attempt
+     - Structure
+     - Worst setup slack, slow corner
+     - Detailed routing
+   * - 1
+     - The pipeline above, with each comparator's stack position moved by an adder on every tap and the mirror compared inside the decision cycle. Core utilisation 40%.
+     - -0.62 ns after the clock-tree repair, -0.71 ns when it was stopped in the repair after global routing
+     - not reached
+   * - 2
+     - Mirror match registered a tap ahead, pending thresholds also one-hot, the count also as a thermometer. Core utilisation 50%.
+     - -0.45 ns after the clock-tree repair, -0.61 ns after global routing (997 endpoints, worst on the encoder's first stage)
+     - 4,660 violations after the first pass (2.5 minutes), mostly Metal2 spacing and shorts. Stopped at 3,167 in the second pass.
+   * - 3
+     - Places counted from the stack bottom instead of per-tap adders, the tie side registered, Q masked before the encoder's register. The kit's own tracks and global-route settings.
+     - -0.58 ns after the clock-tree repair, -0.89 ns when it was stopped in the repair after global routing
+     - not reached
+   * - 4
+     - The pop applied in the placement stage, otherwise as attempt 3.
+     - -0.50 ns after the clock-tree repair, -0.67 ns after global routing (742 endpoints, worst into the EN port registers)
+     - Pin access on the kit's tracks took about 3 minutes. 10,094 violations after the first pass (4.7 minutes), mostly Metal2. Stopped.
+   * - 5
+     - Attempt 4 on the project's tracks, which is the committed version.
+     - -0.56 ns after the clock-tree repair, -0.68 ns after global routing (829 endpoints, worst into the placement stage's used flags). With placement parasitics on that netlist, -0.53 ns at slow and +0.23 ns at fast, hold +0.20 and +0.08 ns
+     - Reached after 5.3 minutes. 4,605 violations after the first pass (3.9 minutes, 10.9 minutes of CPU time), mostly Metal2 spacing and shorts, 2,278 after the second (3.1 minutes) and 2,079 after the third (3.2 minutes). Stopped there, 15.5 minutes into the run.
+
+A sixth version registered each comparator's top and reach flags a tap ahead, so that EN would see no compare. It was only synthesised, because its netlist was slower than attempt 4's before placement (-0.83 ns against -0.12 ns on the same estimate, no wires).
+
+Still open: the worst paths now run from the placement stage's broadcast registers through a 6-bit place compare into the EN port registers, which sit at the pins, and from the count stages through the pending compare into the stack registers. The clock tree costs another 0.2 ns of setup skew. Global routing puts Metal2 and Metal3 at 39 and 33% of their capacity in attempt 5, with no overflow, yet the detailed router leaves thousands of Metal2 spacing violations and shorts on its first pass, which points at pin access in the cell rows rather than at congestion. With 5.3 minutes to reach detailed routing on 3 threads and about 3 minutes a pass, the flow does not finish within its 10 minutes. The three flow rows stay listed in signoff/pending with the figures of attempt 5.

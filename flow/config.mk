@@ -10,14 +10,17 @@ export VERILOG_FILES = $(addprefix $(ADC4_ROOT)/rtl/,cal_engine.sv encoder.sv ad
 export SDC_FILE = $(ADC4_ROOT)/flow/adc4_logic.sdc
 export ADC4_SDC = $(SDC_FILE)
 
+# The flow reads no period from this SDC, so ABC is given the clock itself.
+export ABC_CLOCK_PERIOD_IN_PS = 2500
+
 # corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan and placement
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.65
 export MAKE_TRACKS = $(ADC4_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(ADC4_ROOT)/flow/fastroute.tcl
 
