@@ -127,3 +127,8 @@ $(LOGIC_BENCHES): $(LOGIC_BUILD)/%.vvp: $(LOGIC_ROOT)/benches/logic/%.sv $(LOGIC
                   $(LOGIC_TESTS_DIR)/reference.svh $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -I $(LOGIC_TESTS_DIR) -s $* -o $@ $< $(LOGIC_ROOT)/model/adc4_model.sv $(LOGIC_RTL)
+
+# stock OpenROAD flow on adc4_logic, in build/flow
+.PHONY: flow
+flow:
+	bash $(LOGIC_ROOT)/flow/run.sh $(LOGIC_ROOT)/build/flow
