@@ -44,7 +44,7 @@ proc edge_time {n} {
 
 # deck 1: reset, calibration and 16 conversions
 set conversions 16
-set first_decision 71
+set first_decision 73
 set last_edge [expr {$first_decision + $conversions - 1 + $latency}]
 set stop [expr {[edge_time $last_edge] + 2.0e-9}]
 write_function_deck [file join $dir deck1.sp] $root $vvp $vdd $period $release_edge $stop

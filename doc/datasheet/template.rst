@@ -44,7 +44,7 @@ Pins
    * - CAL_DONE
      - output
      - CMOS
-     - high once the assignment is applied, 70 cycles after reset release
+     - high once the assignment is applied, 72 cycles after reset release
    * - CAL_ERR
      - output
      - CMOS
@@ -53,7 +53,7 @@ Pins
 Operation
 ---------
 
-While RST_N is low the engine holds every comparator enabled on its group's CAL node and selects tap 0. RST_N is released through a two-flop synchroniser. From then on, each cycle every comparator decides on the tap selected the cycle before and the engine selects the next tap, one quarter LSB higher. A comparator of group j sees only taps 4j−12 to 4j+12 through its window multiplexer, and one that is already high at its window's lowest tap, or still low at its highest, is no candidate. Each threshold takes the free comparator whose first high lies closest to it, and ties go to the candidate nearest four taps above the previous threshold's choice. After tap 64, EN, CALMODE and CAL_DONE change together on the 70th edge after release. In conversion the 15 assigned comparators sample VIN on each rising CLK edge and D follows three cycles later. Asserting RST_N restarts calibration.
+While RST_N is low the engine holds every comparator enabled on its group's CAL node and selects tap 0. RST_N is released through a two-flop synchroniser. From then on, each cycle every comparator decides on the tap selected the cycle before and the engine selects the next tap, one quarter LSB higher. A comparator of group j sees only taps 4j−12 to 4j+12 through its window multiplexer, and one that is already high at its window's lowest tap, or still low at its highest, is no candidate. Each threshold takes the free comparator whose first high lies closest to it, and ties go to the candidate nearest four taps above the previous threshold's choice. After tap 64, EN, CALMODE and CAL_DONE change together on the 72nd edge after release. In conversion the 15 assigned comparators sample VIN on each rising CLK edge and D follows three cycles later. Asserting RST_N restarts calibration.
 
 Figures
 -------
