@@ -8,13 +8,6 @@ source [file join $root benches adc runs.tcl]
 source [file join $root benches model blocks.tcl]
 source [file join $root benches model model_lib.tcl]
 
-proc env_value {name} {
-    if {![info exists ::env($name)]} {
-        error "environment variable $name is not set: run this bench through signoff"
-    }
-    return $::env($name)
-}
-
 set dir [env_value SIGNOFF_DIR]
 set vdd [env_value SIGNOFF_VDD]
 set refp [env_value SIGNOFF_VREFP]
@@ -312,7 +305,7 @@ close $channel
 # three groups. The devices are silent in a transient, so the model runs without noise here.
 # model_dnl_error is judged on the mismatch seeds, so a run on nominal devices leaves it out.
 set model ""
-if {$::env(SIGNOFF_SEED) ne ""} {
+if {[env_value SIGNOFF_SEED] ne ""} {
     set cal_error {}
     for {set group 1} {$group <= 15} {incr group} {
         lappend cal_error [expr {1e-3 * [lindex $cal_error_sum $group] / [lindex $cal_error_count $group]}]

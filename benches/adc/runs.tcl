@@ -1,5 +1,13 @@
 # ngspice runs of the command benches and their tables
 
+# a setting that signoff gives the command benches
+proc env_value {name} {
+    if {![info exists ::env($name)]} {
+        error "environment variable $name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
 # run one deck; any simulator error fails it, and the co-simulation lag is bounded
 set cosim_lag_bound_ps 50.0
 # The two streams go to separate files: written to one, d_cosim's three-line reports on stderr

@@ -8,13 +8,6 @@ source [file join $root benches adc runs.tcl]
 source [file join $root benches model blocks.tcl]
 source [file join $root benches model model_lib.tcl]
 
-proc env_value {name} {
-    if {![info exists ::env($name)]} {
-        error "environment variable $name is not set: run this bench through signoff"
-    }
-    return $::env($name)
-}
-
 set dir [env_value SIGNOFF_DIR]
 set vdd [env_value SIGNOFF_VDD]
 set refp [env_value SIGNOFF_VREFP]
