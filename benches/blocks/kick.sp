@@ -92,8 +92,9 @@ let lsb = 0.025
 * then a fine one with them gated and one with them clocked. A pass reads slice 0 at the end of
 * each level's cycle, and its trip is the middle of the step at which it first reads high.
 * Every pass spans little more than the bracket it starts from (the coarse one 24 mV around the
-* tap), so a pass whose first level already reads high, or whose last still reads low, is moved
-* by its span and run again, up to three times, before the search fails. The high end's middle
+* tap), so a pass whose first level already reads high (or whose latch is high before the
+* staircase starts), or whose last still reads low, is moved by its span and run again, up to
+* three times, before the search fails. The high end's middle
 * pass starts 4 mV below the low end's offset and skips the coarse pass, which it runs after all
 * when that middle pass does not bracket.
 compose units values 4e-3 1e-3 2e-4 2e-4
@@ -155,9 +156,10 @@ while side < 2
     tran 50p $&tstop
     let vhalf = 0.5*v(vdd)[0]
     meas tran qpre find v(q0) at=4.7e-9
+    let early = 0
     if qpre > vhalf
-      echo "ERROR: slice 0 reads high before the staircase, side $&side pass $&pass"
-      quit 1
+      echo "slice 0 reads high before the staircase, side $&side pass $&pass"
+      let early = 1
     end
     let first = -1
     let n = 0
@@ -170,6 +172,9 @@ while side < 2
         end
       end
       let n = n + 1
+    end
+    if early = 1
+      let first = 0
     end
     let moved = 0
     if first < 1

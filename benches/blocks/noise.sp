@@ -98,8 +98,9 @@ end
 * (about where the latch starts) with the input pair in saturation. The pair then
 * carries less than its integration current and the precharge devices add their own noise, so
 * the figure errs high. The input is then moved to the DC trip, where xn equals xp. The second
-* round starts from narrow brackets around the first, and a bisection that never moved one end
-* of its bracket fails.
+* round starts from brackets of 5 mV either side of the first round's result, wide enough for a
+* mismatch seed's shift between the rounds, and a bisection that never moved one end of its
+* bracket fails.
 alterparam vbias = 0.6
 reset
 op
@@ -150,11 +151,11 @@ while round < 2
     echo "ERROR: the input bisection did not bracket the trip, round $&round"
     quit 1
   end
-  let clock_low = clock - 0.5e-3
-  let clock_high = clock + 0.5e-3
-  let clock_steps = 14
-  let bias_span = 0.2e-3
-  let bias_steps = 10
+  let clock_low = clock - 5e-3
+  let clock_high = clock + 5e-3
+  let clock_steps = 17
+  let bias_span = 5e-3
+  let bias_steps = 15
   let round = round + 1
 end
 let imbalance_mv = (v(xg.xs0.xcmp.xn) - v(xg.xs0.xcmp.xp))*1000
