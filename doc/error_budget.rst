@@ -39,7 +39,7 @@ Most of the DNL is the distance from each threshold to the nearest free comparat
      - adc bench: recorded tap against fine trip
    * - Comparator noise
      - 0.04 LSB
-     - noise bench, nominal devices: 3.0 mV rms at tt, 4.7 mV at ss_cold and 2.7 mV at ff_hot, an upper estimate from a partly clocked bias (see below)
+     - noise bench, nominal devices: 1.84 mV rms at tt, 2.60 mV at ss_cold and 1.67 mV at ff_hot, an estimate at a held integration bias (see below); 1.64 to 1.70, 2.31 to 2.62 and 1.61 to 1.67 mV on seeds 1 and 2
      - noise bench: ``noise_uv_rms``, the input-referred density at the integration bias over 1/(2 T_int), with T_int timed in the same deck
    * - Aperture
      - no static share
@@ -52,7 +52,7 @@ With 3 kΩ switches the CAL node's error came from the comparators' kick, not fr
 
 The kick lowers the trip, as it would if the clocked mates pulled the shared threshold tap down while slice 0 integrates. The tap's waveform has not been examined. The kick is larger at the 1.0 V end, and at ff_hot it exceeds its 0.03 LSB share by 0.002 LSB. The search steps are 0.2 mV, so each figure carries ±0.2 mV.
 
-The noise figure is an upper estimate, and it is three to five times its share. ngspice has no periodic noise analysis, and the StrongARM has no DC state that matches its integration phase. With the clock high, the operating point is the balanced latch with the input pair in triode about 50 mV above ground, which refers 7.5 mV to the input and describes no phase of a conversion. The bench therefore sets the clock pin so that the internal clock is partly on, which keeps the pair in saturation with xn and xp 0.35 V below VDD, and finds the DC trip there. The tail's gate then sits near half of VDD, so the pair carries far less than its integration current, and the precharge devices add their own noise, so the figure errs high by a factor we have not measured. A transient with a seeded noise source sized from this density, which ngspice can run, would settle it. The integration time comes from the same deck, from the internal clock's rise to the first regeneration node leaving its precharge, and is 140 ps at tt, 398 ps at ss_cold and 74 ps at ff_hot.
+The noise figure is an estimate, and it is about twice its share. ngspice has no periodic noise analysis, and the StrongARM has no free-running DC state that matches its integration phase. With the clock high and nothing held, the operating point is the balanced latch with the input pair in triode about 50 mV above ground, which describes no phase of a conversion. The bench therefore holds the integration phase: the clock high, so that the tail carries its full current, the pair's drains held 0.35 V below VDD (about where the latch starts) by sources through 0 V ammeters, and the regeneration nodes held at VDD as precharged. The differential current into the held drains is the current that integrates on their capacitance, so its density, referred to the input by the pair's transconductance and integrated over 1/(2 T_int), is the noise of an ideal integrator of length T_int. The pair carries 15.8 µA a side at tt, 7.8 at ss_cold and 26.7 at ff_hot there. Per .noise's list of generators, the pair's channels and the input and reference switches' channels (thermal noise reaching the gates through the switches' resistance) give most of it. The figure leaves out the noise of the regeneration phase, which the integration's gain divides, and it takes a brick-wall bandwidth for the integrator's sinc. A transient with a seeded noise source sized from this density, which ngspice can run, would check it; it is not built. The integration time comes from the same deck, from the internal clock's rise to the first regeneration node leaving its precharge, and is 140 ps at tt, 398 ps at ss_cold and 74 ps at ff_hot, so the short integration at ff_hot leaves a wide noise bandwidth.
 
 The noise bench's .noise at tap 32 of its ladder gives 1.89 nV/√Hz at tt, which is 4kTR of the ladder's two halves in parallel (216 Ω), so the kit's rppd model makes thermal noise in .noise.
 

@@ -203,6 +203,8 @@ Noise bias with the clock high
 
 The first noise estimate held the comparator's clock high with the input at the tap. The operating point is then the balanced latch, with xn and xp 47 mV above ground, the input pair in triode and a gain of only 0.17 from the input to the regeneration nodes, so .noise referred 7.5 mV rms to the input. That state does not occur in a conversion. The bench now holds the internal clock partly on, with xn and xp 0.35 V below VDD and the pair in saturation. Its figure (3.0 mV at tt) is an upper estimate, because the pair carries much less than its integration current there ("DNL error budget"). Still open: a transient check of the noise with a seeded source sized from this density.
 
+The partly clocked bias then moved with the mismatch draw: 4.7 mV at ss_cold on nominal devices, but 8.1 and 9.0 mV on seeds 1 and 2, where the pair carried still less current. The model drew that noise, and at ss_cold seed 2 its SNDR at 47 MHz came out at 20.64 dB (`signoff sim signoff/adc4.toml model --corner ss_cold --samples 2`), while the same parameters with the noise set to 3 mV or less gave 23.0 to 23.7 dB. Fix: the bench holds the integration phase instead (clock high, the pair's drains held at the latch's start level through ammeters, the regeneration nodes at VDD) and refers the differential drain current to the input. It gives 1.84, 2.60 and 1.67 mV at tt, ss_cold and ff_hot on nominal devices and 1.61 to 2.62 mV on seeds 1 and 2 (`signoff sim` at the three corners of a configuration, not committed, that runs the noise deck alone); the figures no longer move with the draw by more than 0.3 mV.
+
 Ladder operating point with latches between the rails
 -----------------------------------------------------
 
@@ -274,3 +276,10 @@ Each version went through the flow bench's flow on 3 threads. None of these runs
 A sixth version registered each comparator's top and reach flags a tap ahead, so that EN would see no compare. It was only synthesised, because its netlist was slower than attempt 4's before placement (-0.83 ns against -0.12 ns on the same estimate, no wires).
 
 Still open: the worst paths now run from the placement stage's broadcast registers through a 6-bit place compare into the EN port registers, which sit at the pins, and from the count stages through the pending compare into the stack registers. The clock tree costs another 0.2 ns of setup skew. Global routing puts Metal2 and Metal3 at 39 and 33% of their capacity in attempt 5, with no overflow, yet the detailed router leaves thousands of Metal2 spacing violations and shorts on its first pass, which points at pin access in the cell rows rather than at congestion. With 5.3 minutes to reach detailed routing on 3 threads and about 3 minutes a pass, the flow does not finish within its 10 minutes. The three flow rows stay listed in signoff/pending with the figures of attempt 5.
+
+The model's calibration against the transistors'
+------------------------------------------------
+
+model_dnl_error missed its 0.2 LSB in the whole CI run on a clean clone of the commit "adc bench: first conversion on edge 73 after CAL_DONE moved to edge 72": 0.227 and 0.113 LSB at tt (seeds 1 and 2), 0.654 and 0.838 at ff_hot, 0.411 at ss_cold seed 2 (seed 1 stopped in the kick bench, since fixed). The model took 9 to 11 of the engine's 15 picks, and each other pick moves two codes' DNL. The model's conversion trips agree with deck 2's fine trips within about 1 mV, so the error lies in calibration. There the model places each comparator's first high with its conversion trip and one CAL error a group, the signed mean of the CAL node less its tap at the decision edges of deck 1. Against deck 1's recorded taps, 16 of 60 comparators at tt seed 1 need another shift than their group's, from 13 mV below it to 7 mV above it, and the assigned comparators' fine trips of deck 2 fall outside their recorded tap intervals for 3 to 5 of 15 in each seeded run. Neither the number of group-mates already high nor the slice's place in its group orders the shifts, so they follow each comparator's own devices: the comparator sees another source behind its input in calibration (CAL node, window mux, ladder) than in conversion (the VIN bus), and its own kick mismatch then gives it another offset.
+
+A bound, from the same run folders with the model run again in Icarus: a CAL error a group fitted to deck 1's records themselves (which the row does not allow, as the model would then take figures from the run it is compared with) still leaves 0.398 LSB at ff_hot seed 1 and 0.411 LSB at ss_cold seed 2. No group-wide figure reaches the row. What would: a trip in calibration for each comparator from a block bench of its own. With four comparators on one CAL node a binary search cannot run on each of them, and a staircase fine enough over the windows takes about 120 cycles, against the trip search's 18. Not built yet; model_dnl_error stays listed in signoff/pending. The same scatter costs the converter DNL on its own account, since calibration chooses by a trip that conversion does not keep.

@@ -126,6 +126,11 @@ Vpark park 0 {(vrefp + vrefn)/2}
     }
     set saved {}
     foreach k $assigned { lappend saved q$k }
+    write_transient_deck $path $text $name $saved $stop
+}
+
+# a deck's text with a transient to stop, its saved vectors written to NAME.txt beside it
+proc write_transient_deck {path text name saved stop} {
     append text "
 .option method=gear reltol=1e-4 klu
 .control

@@ -51,6 +51,19 @@ Xw vdd 0 cal 0 vdd lo t1 t2 t3 t4 u2a u2b u2c t8 u3a u3b u3c t12 u4a u4b u4c t16
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 window_mux_1
 
 
+* holds of the integration phase for the noise analysis, open (1 Tohm) in the transient
+.param vheld = {vdd - 0.35}
+Vhn xnh 0 {vheld}
+Vhp xph 0 {vheld}
+Vamn xnh xna 0
+Vamp xph xpa 0
+Rhold_n xna xg.xs0.xcmp.xn 1e12 noisy=0
+Rhold_p xpa xg.xs0.xcmp.xp 1e12 noisy=0
+Rhold_on vdd xg.xs0.xcmp.on 1e12 noisy=0
+Rhold_op vdd xg.xs0.xcmp.op 1e12 noisy=0
+* differential current into the held drains, as a voltage for .noise (10 kohm scale)
+Bd hout 0 V = 1e4*(i(Vamn) - i(Vamp))
+
 * No KLU here, since it breaks .noise. The operating points of this deck went on to gmin
 * stepping after the direct iteration, so noopiter skips it.
 .option method=gear reltol=1e-4 itl1=500 noopiter
@@ -58,20 +71,6 @@ Xw vdd 0 cal 0 vdd lo t1 t2 t3 t4 u2a u2b u2c t8 u3a u3b u3c t12 u4a u4b u4c t16
 set num_threads=1
 * every vector that outlives one analysis is made here, in the constant plot
 let vsupply = 0
-let target = 0
-let round = 0
-let step = 0
-let bias = 0
-let clock = 0
-let high = 0
-let low = 0
-let clock_low = 0
-let clock_high = 0
-let clock_steps = 0
-let bias_low = 0
-let bias_high = 0
-let bias_span = 0
-let bias_steps = 0
 let t_int = 0
 
 * integration time: from the internal clock's rise to the moment the first regeneration node
@@ -92,87 +91,41 @@ if t_int < 20e-12
   quit 1
 end
 
-* Bias: ngspice has no periodic noise analysis, so the integrating comparator is held at a DC
-* point that resembles its integration phase. The clock pin is set so that the internal clock
-* only partly turns on the tail and the precharge devices, which hold xn and xp 0.35 V below VDD
-* (about where the latch starts) with the input pair in saturation. The pair then
-* carries less than its integration current and the precharge devices add their own noise, so
-* the figure errs high. The input is then moved to the DC trip, where xn equals xp. The second
-* round starts from brackets of 5 mV either side of the first round's result, wide enough for a
-* mismatch seed's shift between the rounds, and a bisection that never moved one end of its
-* bracket fails.
+* Bias: ngspice has no periodic noise analysis, so the comparator is held at a DC point of its
+* integration phase. The clock is high, so the tail carries its full current, and the pair's
+* drains xn and xp are held 0.35 V below VDD (about where the latch starts) by sources through
+* 0 V ammeters, with the regeneration nodes on and op held at VDD as precharged. The pair's
+* current then flows into the held drains as it flows into their capacitance while it
+* integrates. The differential current into the drains, referred to the input by the pair's
+* transconductance, integrated over 1/(2 T_int), is the noise of an ideal integrator of length
+* T_int; the input and reference switches' noise reaches the gates through their RC. The
+* holds are open (1 Tohm) in the transient above and closed here.
 alterparam vbias = 0.6
 reset
+alter vck = $&vsupply
+alter rhold_n = 1e-3
+alter rhold_p = 1e-3
+alter rhold_on = 1e-3
+alter rhold_op = 1e-3
 op
-let bias = v(vin_src)
-let target = vsupply - 0.35
-let clock_low = 0.3*vsupply
-let clock_high = 0.7*vsupply
-let clock_steps = 22
-let bias_span = 0.05
-let bias_steps = 17
-let round = 0
-while round < 2
-  let low = clock_low
-  let high = clock_high
-  let step = 0
-  while step < clock_steps
-    let clock = 0.5*(low + high)
-    alter vck = $&clock
-    op
-    if 0.5*(v(xg.xs0.xcmp.xn) + v(xg.xs0.xcmp.xp)) > target
-      let low = clock
-    else
-      let high = clock
-    end
-    let step = step + 1
-  end
-  if low = clock_low or high = clock_high
-    echo "ERROR: the clock bisection did not bracket the level, round $&round"
-    quit 1
-  end
-  let low = bias - bias_span
-  let high = bias + bias_span
-  let bias_low = low
-  let bias_high = high
-  let step = 0
-  while step < bias_steps
-    let bias = 0.5*(low + high)
-    alter vin = $&bias
-    op
-    if v(xg.xs0.xcmp.xn) > v(xg.xs0.xcmp.xp)
-      let low = bias
-    else
-      let high = bias
-    end
-    let step = step + 1
-  end
-  if low = bias_low or high = bias_high
-    echo "ERROR: the input bisection did not bracket the trip, round $&round"
-    quit 1
-  end
-  let clock_low = clock - 5e-3
-  let clock_high = clock + 5e-3
-  let clock_steps = 17
-  let bias_span = 5e-3
-  let bias_steps = 15
-  let round = round + 1
-end
-let imbalance_mv = (v(xg.xs0.xcmp.xn) - v(xg.xs0.xcmp.xp))*1000
-let level = 0.5*(v(xg.xs0.xcmp.xn) + v(xg.xs0.xcmp.xp))
-if abs(imbalance_mv) > 1 or abs(level - target) > 0.02
+let held = vsupply - 0.35
+if abs(v(xg.xs0.xcmp.xn) - held) > 1e-3 or abs(v(xg.xs0.xcmp.xp) - held) > 1e-3 or v(xg.xs0.xcmp.ck) < 0.9*vsupply
   echo "ERROR: the integration bias was not reached"
+  quit 1
+end
+let pair_ua = 0.5e6*(i(vamn) + i(vamp))
+echo "noise_pair_ua = $&pair_ua"
+if pair_ua < 0.1
+  echo "ERROR: the input pair carries no current in the integration bias"
   quit 1
 end
 
 * input-referred density over the integration window's noise bandwidth, 1/(2 T_int)
 let bandwidth = 1/(2*t_int)
-noise v(xg.xs0.xcmp.xn, xg.xs0.xcmp.xp) vin dec 20 1e3 $&bandwidth
+noise v(hout) vin dec 20 1e3 $&bandwidth
 let noise_uv_rms = inoise_total*1e6
 let t_int_ps = t_int*1e12
-let trip_mv = (bias - 0.6)*1000
 echo "t_int_ps = $&t_int_ps"
-echo "noise_bias_trip_mv = $&trip_mv"
 echo "noise_uv_rms = $&noise_uv_rms"
 
 * the ladder's own noise at tap 32, against 4kTR of its two halves in parallel

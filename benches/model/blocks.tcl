@@ -57,22 +57,7 @@ proc ::adc4model::write_trip_deck {path root vdd period refn refp} {
         append text "Bin$k in${k}_src 0 V = v(lvl$k)\nRin$k in${k}_src in$k 50\nCbus$k in$k 0 150f\n"
     }
     set saved [concat [names q 0 59] [names lvl 0 59]]
-    append text "
-.option method=gear reltol=1e-4 klu
-.control
-set wr_singlescale
-set wr_vecnames
-[wrapped [concat save $saved]]
-tran 0.25n $stop
-rusage time
-linearize
-[wrapped [concat wrdata [file join [file dirname $path] trips.txt] $saved]]
-.endc
-.end
-"
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    write_transient_deck $path $text trips $saved $stop
 }
 
 # Each channel's levels are read from its integrator just before each decision edge, and its

@@ -88,8 +88,10 @@ foreach {config values_path} [lrange $argv 3 end] {
                 set kind [expr {$bench eq "model" ? "model" : $netlist}]
                 if {$kind ni $devices} { lappend devices $kind }
             }
+        } elseif {[regexp [string map [list @B@ $bench] {\[\[bench\]\]\s*\nname\s*=\s*"@B@"}] [join [read_lines $config] \n]]} {
+            set figures {"no figure in this run (its sign-off report says why)"}
         } else {
-            set figures {"not run"}
+            set figures {"no figure: the bench is not in the configuration"}
         }
         lappend table "   * - $name [dict get $row name]: [dict get $row about]" "     - $limit $unit" \
             "     - [join $figures {, }]" "     - [join $devices {, }]" "     - $bench"
