@@ -46,6 +46,8 @@ Most of the DNL is the distance from each threshold to the nearest free comparat
      - moves the sampling instant, not the trip, so it costs SNDR rather than DNL. Aperture bench, nominal devices, from the CLK pin's edge: 393 ps at the 0.6 V end and 343 ps at the 1.0 V end at tt, 623 and 564 ps at ss_cold, 294 and 242 ps at ff_hot, so the spread is 59 ps at ss_cold against its 100 ps. Each figure is the mean of a rising and a falling ramp's instant, each bracketed to 20 ps
      - aperture bench: ramps of 0.25 V/ns through each end's tap, timed from the CLK pin through the clock tree
 
+The figures in the table are the block benches' printed figures from the model bench (nominal devices at each corner, and at tt the seeds for the ladder) in the CI run of commit 118df7e ("Noise bench at a held integration bias", `bash .ci/run` on a clean clone). The comparator's offset σ is the plan's estimate; the adc bench measures 0.76 to 0.95 LSB from the recorded taps of the seeded runs.
+
 A shift that is the same at every tap is not harmless, although it leaves the spacing of the thresholds alone. It moves every choice to one side, and threshold 1 (or 15) has no group beyond it to fill the gap. At σ = 0.7 LSB the chance that no comparator lies within 0.35 LSB of threshold 1 rises from 7% to 19% at a 0.5 LSB shift. That is why both the mean shift and every node's error have limits of their own.
 
 With 3 kΩ switches the CAL node's error came from the comparators' kick, not from lag behind the ramp: it was always positive (the node above its tap), because the reset of the four comparators lifts the node by about 2.4 mV at ss_cold and not all of it decays by the next decision. The switches are now sized for 2 kΩ at ss_cold (19 µm at tap 0 down to about 1 µm at tap 64), and each CAL node has a 7 x 7 µm MIM against the kick during the decision (doc/failures.rst, "Calibration trips late").

@@ -58,11 +58,11 @@ While RST_N is low the engine holds every comparator enabled on its group's CAL 
 Figures
 -------
 
-Each row below is a limit of the specification or of the project's own, with every figure that the run @RUN@ made for it. The place is the corner (tt: 1.20 V, 27 °C; ss_cold: 1.08 V, 0 °C, slow devices and passives; ff_hot: 1.32 V, 85 °C, fast devices and passives) and, where mismatch matters, the seed of the kit's mismatch models. "schematic" means the schematic netlists with estimated wire loads, "extracted" the drawn code group after capacitance extraction, and "model" the real-number model fed by that run's block benches.
+Each row below is a limit of the specification or of the project's own, with every figure that @RUN@ made for it. The place is the corner (tt: 1.20 V, 27 °C; ss_cold: 1.08 V, 0 °C, slow devices and passives; ff_hot: 1.32 V, 85 °C, fast devices and passives) and, where mismatch matters, the seed of the kit's mismatch models. "schematic" means the schematic netlists with estimated wire loads, "extracted" the drawn code group after capacitance extraction, and "model" the real-number model fed by that run's block benches.
 
 @FIGURES@
 
-The comparator's input-referred noise is an estimate. ngspice has no periodic noise analysis, so the model bench integrates the .noise density of the comparator biased at its integration phase over the integration window's noise bandwidth (benches/blocks/noise.sp), and the model draws that noise on each decision. The transistor benches run without noise, because the devices are silent in a transient.
+The comparator's input-referred noise is an estimate. ngspice has no periodic noise analysis, so the model bench integrates the .noise density of the comparator biased at its integration phase over the integration window's noise bandwidth (benches/blocks/noise.sp), and the model draws that noise on each decision; its figures at each corner are in the row "Comparator noise" of the DNL error budget, about twice that budget's 1 mV. The transistor benches run without noise, because the devices are silent in a transient.
 
 Curves
 ------
