@@ -156,12 +156,11 @@ while side < 2
     tran 50p $&tstop
     let vhalf = 0.5*v(vdd)[0]
     meas tran qpre find v(q0) at=4.7e-9
-    let early = 0
+    let first = -1
     if qpre > vhalf
       echo "slice 0 reads high before the staircase, side $&side pass $&pass"
-      let early = 1
+      let first = 0
     end
-    let first = -1
     let n = 0
     while n < count
       let ts = (n + 3)*tp - 0.3e-9
@@ -172,9 +171,6 @@ while side < 2
         end
       end
       let n = n + 1
-    end
-    if early = 1
-      let first = 0
     end
     let moved = 0
     if first < 1

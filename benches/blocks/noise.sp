@@ -108,7 +108,7 @@ alter rhold_p = 1e-3
 alter rhold_on = 1e-3
 alter rhold_op = 1e-3
 op
-let held = vsupply - 0.35
+let held = v(xnh)
 if abs(v(xg.xs0.xcmp.xn) - held) > 1e-3 or abs(v(xg.xs0.xcmp.xp) - held) > 1e-3 or v(xg.xs0.xcmp.ck) < 0.9*vsupply
   echo "ERROR: the integration bias was not reached"
   quit 1

@@ -10,19 +10,19 @@ proc read_lines {path} {
     return [split $text \n]
 }
 
-# the [[spec]] tables of a configuration and the files it includes, as dicts
-proc spec_rows {path} {
+# the [[KIND]] tables of a configuration and the files it includes, as dicts
+proc tables {path kind} {
     set rows {}
     set inside 0
     foreach line [read_lines $path] {
         set line [string trim $line]
         if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
-            set rows [concat [spec_rows $included] $rows]
+            set rows [concat [tables $included $kind] $rows]
             continue
         }
         if {[string index $line 0] eq "\["} {
             if {$inside} { lappend rows $current }
-            set inside [expr {$line eq {[[spec]]}}]
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
             set current [dict create]
             continue
         }
@@ -69,7 +69,9 @@ lappend table "   * - Row" "     - Limit" "     - Figures (where)" "     - Devic
 foreach {config values_path} [lrange $argv 3 end] {
     set values [read_values $values_path]
     set name [file rootname [file tail $config]]
-    foreach row [spec_rows $config] {
+    set benches {}
+    foreach bench [tables $config bench] { lappend benches [dict get $bench name] }
+    foreach row [tables $config spec] {
         set limit [expr {[dict exists $row max] ? "at most [dict get $row max]" : ""}]
         if {[dict exists $row min]} {
             set limit [string trim "$limit at least [dict get $row min]"]
@@ -88,7 +90,7 @@ foreach {config values_path} [lrange $argv 3 end] {
                 set kind [expr {$bench eq "model" ? "model" : $netlist}]
                 if {$kind ni $devices} { lappend devices $kind }
             }
-        } elseif {[regexp [string map [list @B@ $bench] {\[\[bench\]\]\s*\nname\s*=\s*"@B@"}] [join [read_lines $config] \n]]} {
+        } elseif {$bench in $benches} {
             set figures {"no figure in this run (its sign-off report says why)"}
         } else {
             set figures {"no figure: the bench is not in the configuration"}
