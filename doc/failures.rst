@@ -283,3 +283,8 @@ The model's calibration against the transistors'
 model_dnl_error missed its 0.2 LSB in the whole CI run on a clean clone of the commit "adc bench: first conversion on edge 73 after CAL_DONE moved to edge 72": 0.227 and 0.113 LSB at tt (seeds 1 and 2), 0.654 and 0.838 at ff_hot, 0.411 at ss_cold seed 2 (seed 1 stopped in the kick bench, since fixed). The model took 9 to 11 of the engine's 15 picks, and each other pick moves two codes' DNL. The model's conversion trips agree with deck 2's fine trips within about 1 mV, so the error lies in calibration. There the model places each comparator's first high with its conversion trip and one CAL error a group, the signed mean of the CAL node less its tap at the decision edges of deck 1. Against deck 1's recorded taps, 16 of 60 comparators at tt seed 1 need another shift than their group's, from 13 mV below it to 7 mV above it, and the assigned comparators' fine trips of deck 2 fall outside their recorded tap intervals for 3 to 5 of 15 in each seeded run. Neither the number of group-mates already high nor the slice's place in its group orders the shifts, so they follow each comparator's own devices: the comparator sees another source behind its input in calibration (CAL node, window mux, ladder) than in conversion (the VIN bus), and its own kick mismatch then gives it another offset.
 
 A bound, from the same run folders with the model run again in Icarus: a CAL error a group fitted to deck 1's records themselves (which the row does not allow, as the model would then take figures from the run it is compared with) still leaves 0.398 LSB at ff_hot seed 1 and 0.411 LSB at ss_cold seed 2. No group-wide figure reaches the row. What would: a trip in calibration for each comparator from a block bench of its own. With four comparators on one CAL node a binary search cannot run on each of them, and a staircase fine enough over the windows takes about 120 cycles, against the trip search's 18. Not built yet; model_dnl_error stays listed in signoff/pending. The same scatter costs the converter DNL on its own account, since calibration chooses by a trip that conversion does not keep.
+
+Kick bench stopped at ss_cold seed 1
+------------------------------------
+
+In the CI run of the commit "adc bench: first conversion on edge 73 after CAL_DONE moved to edge 72", the adc and model runs at ss_cold seed 1 stopped in the kick bench with "slice 0 reads high before the staircase, side 1 pass 1": at the 1.0 V end the middle pass starts 4 mV below the low end's offset, which lay above that seed's trip, so the latch was already high from the cycle before. The bench treated this as a broken run, although it is the same case as a pass whose first level reads high. Fix: a latch high before the staircase counts as a first level read high, and the pass is moved down by its span as the search already does, at most three times before it fails. At ss_cold seed 1 the moved pass then bracketed the trip (kick −1.0 mV at the 1.0 V end), and the other runs are unchanged.
