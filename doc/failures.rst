@@ -287,4 +287,4 @@ A bound, from the same run folders with the model run again in Icarus: a CAL err
 Kick bench stopped at ss_cold seed 1
 ------------------------------------
 
-In the CI run of the commit "adc bench: first conversion on edge 73 after CAL_DONE moved to edge 72", the adc and model runs at ss_cold seed 1 stopped in the kick bench with "slice 0 reads high before the staircase, side 1 pass 1": at the 1.0 V end the middle pass starts 4 mV below the low end's offset, which lay above that seed's trip, so the latch was already high from the cycle before. The bench treated this as a broken run, although it is the same case as a pass whose first level reads high. Fix: a latch high before the staircase counts as a first level read high, and the pass is moved down by its span as the search already does, at most three times before it fails. At ss_cold seed 1 the moved pass then bracketed the trip (kick −1.0 mV at the 1.0 V end), and the other runs are unchanged.
+In the CI run of the commit "adc bench: first conversion on edge 73 after CAL_DONE moved to edge 72", the adc and model runs at ss_cold seed 1 stopped in the kick bench with "slice 0 reads high before the staircase, side 1 pass 1": the 1.0 V end's middle pass starts 4 mV below the low end's offset, and at that seed slice 0's latch already read high before the staircase began, so that start lay at or above the trip (the waveform was not examined further). The bench treated this as a broken run, although it is the same case as a pass whose first level reads high. Fix: a latch high before the staircase counts as a first level read high, and the pass is moved down by its span as the search already does, at most three times before it fails. At ss_cold seed 1 the moved pass then bracketed the trip (kick −1.0 mV at the 1.0 V end), and the other runs are unchanged.
