@@ -20,6 +20,69 @@ Xadc vsupply 0 vin refp refn clk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44
 + q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 clkl adc4_analog
 
+* the logic's input register on each Q; an unloaded Q of the drawn group, which carries no
+* wire estimate, stopped a run on 'timestep too small'
+Cq0 q0 0 2f
+Cq1 q1 0 2f
+Cq2 q2 0 2f
+Cq3 q3 0 2f
+Cq4 q4 0 2f
+Cq5 q5 0 2f
+Cq6 q6 0 2f
+Cq7 q7 0 2f
+Cq8 q8 0 2f
+Cq9 q9 0 2f
+Cq10 q10 0 2f
+Cq11 q11 0 2f
+Cq12 q12 0 2f
+Cq13 q13 0 2f
+Cq14 q14 0 2f
+Cq15 q15 0 2f
+Cq16 q16 0 2f
+Cq17 q17 0 2f
+Cq18 q18 0 2f
+Cq19 q19 0 2f
+Cq20 q20 0 2f
+Cq21 q21 0 2f
+Cq22 q22 0 2f
+Cq23 q23 0 2f
+Cq24 q24 0 2f
+Cq25 q25 0 2f
+Cq26 q26 0 2f
+Cq27 q27 0 2f
+Cq28 q28 0 2f
+Cq29 q29 0 2f
+Cq30 q30 0 2f
+Cq31 q31 0 2f
+Cq32 q32 0 2f
+Cq33 q33 0 2f
+Cq34 q34 0 2f
+Cq35 q35 0 2f
+Cq36 q36 0 2f
+Cq37 q37 0 2f
+Cq38 q38 0 2f
+Cq39 q39 0 2f
+Cq40 q40 0 2f
+Cq41 q41 0 2f
+Cq42 q42 0 2f
+Cq43 q43 0 2f
+Cq44 q44 0 2f
+Cq45 q45 0 2f
+Cq46 q46 0 2f
+Cq47 q47 0 2f
+Cq48 q48 0 2f
+Cq49 q49 0 2f
+Cq50 q50 0 2f
+Cq51 q51 0 2f
+Cq52 q52 0 2f
+Cq53 q53 0 2f
+Cq54 q54 0 2f
+Cq55 q55 0 2f
+Cq56 q56 0 2f
+Cq57 q57 0 2f
+Cq58 q58 0 2f
+Cq59 q59 0 2f
+
 Vdd vsupply 0 {vdd}
 Vrefp refp 0 {vrefp}
 Vrefn refn 0 {vrefn}
@@ -55,7 +118,7 @@ Cp3 p3 0 2f
 
 * Charge meters: each integrates its meter's current on 1 pF with the simulator's own
 * integration, so the comparators' kick spikes cancel as they do in the circuit. A trapezoid
-* over the saved points does not cancel them, and read the 45 fF bus capacitor as 15 to 163 fF.
+* over the saved points does not cancel them, and read a 45 fF capacitor as 15 to 163 fF.
 * 1 Meg makes the DC operating point defined; its 1 us time constant costs 1.5% over a window.
 Bqin 0 qin I=i(Vmeter)
 Cqin qin 0 1p
@@ -81,7 +144,10 @@ foreach level 0.6 1.0
   end
   reset
   save vin qin qact qidle
-  tran 0.1n 35n
+
+  * The step is held to 20 ps. At the default, the drawn group stopped on 'timestep too small'
+  * at a latch's inner node at tt, and the schematic at its input at ff_hot_low.
+  tran 0.1n 35n 0 20p
 
   * Charge over six cycles before and six after the step, each from 0.2 ns before a rising
   * clock edge to 0.2 ns before another, where the kicks of both edges have died out.
@@ -130,8 +196,8 @@ foreach level 0.6 1.0
   let vin_step = 1e3*abs(vin_c - vin_a)
   echo "cin_vin_step_mv_at_$level = $&vin_step"
 
-  * split: one active and one idle slice of the separate group (the bus is the 45 fF estimate
-  * in adc4_analog)
+  * split: one active and one idle slice of the separate group, each with its length of the
+  * VIN bus
   let active = 1e3*abs((qact_c - qact_b) - (qact_b - qact_a))/0.02
   let idle = 1e3*abs((qidle_c - qidle_b) - (qidle_b - qidle_a))/0.02
   echo "cin_active_slice_ff_at_$level = $&active"

@@ -233,4 +233,8 @@ The landed tree was rerun on a clean clone, the comparator was timed stage by st
      - moderate
      - Deck 1 keeps ngspice's default tolerance. The model bench calibrates the model on 100 instances of its corner, every comparator redrawn with the mean and spread of the seed's offsets, and prints the share within the DNL limit beside the seed's figures.
      - Model bench: ``model_dnl_yield_pct`` and ``model_dnl_median_lsb`` at every corner and seed, printed and not judged.
-
+   * - 31
+     - The drawn group's VIN tracks carried 3.4 fF a slice, and the 35 fF bus estimate was below any 1 mm bus.
+     - serious
+     - Bus on Metal5 inside the groups, estimated alike on the schematic; still about 270 fF.
+     - ``cin`` rows of both configurations.

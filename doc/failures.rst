@@ -132,7 +132,7 @@ The cin bench stepped the input from 0.6 to 0.62 V and from 1.0 to 0.98 V, and t
 
 Fix: the step goes outward from each end of the range (0.6 to 0.58 V, 1.0 to 1.02 V), 45 mV from the nearest threshold; the windows run from 0.2 ns before one rising edge to 0.2 ns before another, where the input is quiet (it then shows a 20.07 mV step for 20 mV); and each meter's current is integrated on 1 pF by a behavioural source, so that the kick charges cancel as they do in the circuit. The bench also ties TAP and PARK as the engine leaves them, as the power bench does, so that no CAL node floats.
 
-On the committed slice the corrected bench gives 166, 165 and 169 fF at tt, ss_cold and ff_hot (nominal devices), with 5.3 fF an active slice and 1.0 fF an idle one at ff_hot, and the split adds up to the whole (45 + 15 × 5.4 + 45 × 0.97 = 169 fF). The input-capacitance row is met; the 254 fF read earlier at ff_hot was the bench's error, not the circuit's.
+On the committed slice the corrected bench gives 166, 165 and 169 fF at tt, ss_cold and ff_hot (nominal devices), with 5.3 fF an active slice and 1.0 fF an idle one at ff_hot, and the split adds up to the whole (45 + 15 × 5.4 + 45 × 0.97 = 169 fF). The 254 fF read earlier at ff_hot was the bench's error, not the circuit's. The row was met then on a VIN bus estimate of 35 fF, which drawing the group showed to be too low ("VIN bus in the drawn code group").
 
 CAL nodes off their taps at the top and the bottom of the ladder
 ----------------------------------------------------------------
@@ -288,3 +288,23 @@ Kick bench stopped at ss_cold seed 1
 ------------------------------------
 
 In the CI run of the commit "adc bench: first conversion on edge 73 after CAL_DONE moved to edge 72", the adc and model runs at ss_cold seed 1 stopped in the kick bench with "slice 0 reads high before the staircase, side 1 pass 1": the 1.0 V end's middle pass starts 4 mV below the low end's offset, and at that seed slice 0's latch already read high before the staircase began, so that start lay at or above the trip (the waveform was not examined further). The bench treated this as a broken run, although it is the same case as a pass whose first level reads high. Fix: a latch high before the staircase counts as a first level read high, and the pass is moved down by its span as the search already does, at most three times before it fails. At ss_cold seed 1 the moved pass then bracketed the trip (kick −1.0 mV at the 1.0 V end), and the other runs are unchanged.
+
+VIN bus in the drawn code group
+-------------------------------
+
+With every group of adc4_analog the extracted drawn group, the cin bench gave 378 fF at tt (nominal devices), against 166 fF on the schematic. Each slice's VIN was a Metal3 track across the whole slice, on row 1's track between CAL, REF and the input switch's select lines, ending 0.3 µm short of the slice's edges so that the level above could join the tracks into the bus. It carried 3.4 fF of wiring a slice (0.7 fF to CAL, 1.0 fF to the select lines, 0.5 fF to the threshold tap, the rest to the supplies), 205 fF in all, while the schematic estimated the whole bus at 35 fF (plus 10 fF for the tap lines crossing it) and put nothing on a slice's VIN. The idle slices' devices were as the schematic has them (about 1.0 fF each), so the wiring was the whole difference.
+
+Three drawings of the input route, each with the cin bench on the extracted group at tt (signoff sim, nominal devices):
+
+1. The track cut to the input switch's strap, with a via stack to a Metal5 landing pad and the bus left to the level above on its 45 fF estimate: 1.2 fF a slice, 254 fF.
+2. The bus drawn in the group on Metal5 at minimum width, a length in each slice over its landing pad, and the level above estimating only the bridges between groups and the tap-line crossings (10 fF): 2.55 fF a slice, 291 fF.
+3. As 2, with the input TG turned round so that VIN sits at the row's end and the select tracks, which start at their gates, no longer run beside it: 2.3 fF a slice, 276 fF at tt, 276 fF at ss_cold and 273 fF at ff_hot.
+
+The third landed. The first is lower only because its 45 fF estimate is too low for the bus it leaves to the level above: the kit's extraction rules give a minimum-width Metal5 line 56 aF/µm to the substrate alone, and the bus passes 60 slices of 17 µm, about 1 mm, so it costs at least 57 fF wherever it runs; over row 1 it extracts at 1.3 fF a slice. The schematic now carries the same route (2.3 fF on each slice's VIN, 10 fF on the bus) and gives 269, 264 and 269 fF at tt, ss_cold and ff_hot.
+
+Still open: the input capacitance misses the specification's 200 fF by about a third, on the schematic and on the drawn group alike. The split at tt is about 10 fF outside the groups, 78 fF of bus, 60 fF of straps and vias down to the switches, 43 fF of idle switches and 86 fF of active slices. Under 200 fF the bus would have to be about half as long, with slices stacked in mirrored pairs so that two input switches share a length of bus, and each drop would have to fall well below 0.5 fF, which the row's 3.7 µm strap between the TG's n and p diffusions cannot give. That is a new drawing of the slice, not done here. Both cin rows are listed in signoff/pending.
+
+Input-capacitance bench stopped on its time step
+------------------------------------------------
+
+With the drawn group in every place, the cin bench stopped at tt on "timestep too small" at the inner node of an idle slice's SR latch, 28 ns into the 1.0 V pass, and the crossing run at ff_hot_low stopped the same way at the schematic's input node. Fix: the transient's step is held to 20 ps. Both runs then finish, and at tt the figure agrees within 0.1% with a run at ``reltol=1e-4``, which took 1.7 times as long (858 s against 519 s).

@@ -113,21 +113,37 @@ proc draw_slice {slice} {
     place $slice 0 $row [list CALMODE 0.5 PD 1.0 $en 1.5 calm 2.0 calmb 2.5 selv 2.5 selg 2.5 selvb 3.0 \
         @CALMODE [bus_span $slice 0 1] @PD 11.5 @$en -1.25]
 
-    # row 1: input switch (left) and reference switch (right), mirror images
+    # row 1: input switch with VIN at the row's end, ground switch, reference switch. The
+    # select tracks start at their gates, so none of them runs beside VIN.
     set row [list \
-        {CAL CAL} [gate calm $w_tg calmb $w_tg] {inp inp} [gate selv $w_tg selvb $w_tg] "$in $in" [brk] \
+        "$in $in" [gate selv $w_tg selvb $w_tg] {inp inp} [gate calm $w_tg calmb $w_tg] {CAL CAL} [brk] \
         {inp -} [gate selg $w_ground - 0] {VSS -} [gate VSS $w_ground - 0] {inn -} [brk] \
         {REF REF} [gate VDD.2 $w_tg VSS.2 $w_tg] {inn inn} [gate VSS $w_tg VDD $w_tg] {REF REF}]
-    place $slice 1 $row [list inp 0.5 inn 0.5 calm 1.0 selg 1.0 CAL 2.0 calmb 2.5 selv 2.5 VDD.2 2.5 \
-        $in 3.0 selvb 3.5 VSS.2 3.5 REF 4.5 \
-        @$in [lmap end [bus_span $slice 1 1] sign {0.3 -0.3} {expr {$end + $sign}}] @CAL [bus_span $slice 1] \
+    place $slice 1 $row [list inp 0.5 inn 0.5 calm 1.0 selg 1.0 CAL 2.0 selv 2.5 VDD.2 2.5 \
+        $in 3.0 selvb 3.5 VSS.2 3.5 calmb 4.0 REF 4.5 \
+        @$in -0.42 @CAL [bus_span $slice 1] \
         @REF [bus_span $slice 1] @calm 1.0 @selv 2.5 @selvb 3.0 @selg 7.0 @inp 1.5 @inn 6.5 \
-        @VDD.2 7.5 @VSS.2 5.5]
-    rows::join calmb [expr {$x + 2.5}]
+        @VDD.2 7.5 @VSS.2 5.5] [list $in strap]
+    rows::join calmb [expr {$x + 3.5}]
     rows::join calm [expr {$x + 3.0}]
     rows::join selv [expr {$x + 4.5}]
     rows::join selvb [expr {$x + 5.0}]
     rows::join selg [expr {$x + 9.0}]
+
+    # VIN lands from the bus on a Metal5 pad straight over its strap
+    set pad_x [expr {$x + 2.0}]
+    set pad_y [rows::track_y $in]
+    rows::paint_box m4 [expr {$pad_x - 0.1}] [expr {$pad_y - 0.36}] [expr {$pad_x + 0.1}] [expr {$pad_y + 0.36}]
+    rows::paint_box m5 [expr {$pad_x - 0.21}] [expr {$pad_y - 0.36}] [expr {$pad_x + 0.21}] [expr {$pad_y + 0.36}]
+    lappend rows::cuts [list via3 [expr {$pad_x - 0.1}] [expr {$pad_y - 0.1}] [expr {$pad_x + 0.1}] [expr {$pad_y + 0.1}]]
+    lappend rows::cuts [list via4 [expr {$pad_x - 0.1}] [expr {$pad_y - 0.1}] [expr {$pad_x + 0.1}] [expr {$pad_y + 0.1}]]
+
+    # The slice's length of the VIN bus, 0.3 um short of the slice's edges, is drawn on Metal5,
+    # where nothing else runs: on a Metal3 track among CAL, REF and the select lines it carried
+    # 3.4 fF a slice. The level above bridges the gaps.
+    lassign [bus_span $slice 1 1] left right
+    set frame_x [expr {$x + [lindex $::frame_offset 1]}]
+    rows::paint_box m5 [expr {$frame_x + $left + 0.15}] [expr {$pad_y - 0.1}] [expr {$frame_x + $right - 0.15}] [expr {$pad_y + 0.1}]
 
     # row 2: the StrongARM column on the slice's axis, each first inverter beside the node
     # that drives it and the output inverter beyond. on and op cross to the far half on
@@ -350,7 +366,7 @@ draw_supplies
 # ports on the bus tracks and at the top edge
 for {set slice 0} {$slice < 4} {incr slice} {
     set x [slice_x $slice]
-    port_label VIN$slice m3 [expr {$x - $slice_margin + 0.5}] [rows::track_y VIN$slice]
+    port_label VIN$slice m5 [expr {$x + 2.0}] [rows::track_y VIN$slice]
     port_label EN$slice m4 [expr {$x - 1.25}] [expr {$top_edge - 0.1}]
     port_label Q$slice m4 [expr {$x + 5.0}] [expr {$top_edge - 0.1}]
 }

@@ -110,7 +110,8 @@ proc rows::stub {net x ya yb} {
 # ones gates {nGate nW nL pGate pW pL}; "-" leaves a side empty. Nets with a
 # track in the row's table get a metal2 stub to it; VSS and VDD diffusions
 # strap to their rail. pads gives the side (n or p) from which a net's shared
-# gate pads and its stubs from shared diffusions leave.
+# gate pads and its stubs from shared diffusions leave, or "strap" for a via on
+# the n-to-p strap itself where the net's track crosses it.
 proc rows::row {spec tracklist {pads {}}} {
     variable half
     variable height
@@ -190,6 +191,10 @@ proc rows::row {spec tracklist {pads {}}} {
                 set from [expr {abs($track($nn) - $mid(n)) <= abs($track($nn) - $mid(p)) ? $mid(n) : $mid(p)}]
                 if {[info exists pad_side($nn)]} {
                     set from [expr {$pad_side($nn) eq "p" ? $mid(p) : $mid(n)}]
+                    # "strap": the via sits on the strap at the track, with no stub along it
+                    if {$pad_side($nn) eq "strap"} {
+                        set from $track($nn)
+                    }
                 }
                 via via1 $x $from
                 stub $nn $x $from $track($nn)

@@ -31,6 +31,7 @@ Xcore VDD VSS VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VI
 + Q27 Q28 Q29 Q30 Q31 Q32 Q33 Q34 Q35 Q36 Q37 Q38 Q39 Q40 Q41 Q42 Q43 Q44 Q45 Q46 Q47 Q48 Q49 Q50
 + Q51 Q52 Q53 Q54 Q55 Q56 Q57 Q58 Q59 CLKL adc4_core
 
-* VIN bus wiring to 60 slices (35 fF), and the 65 tap lines where they cross it (10 fF)
-Cbus VIN VSS 45f
+* VIN wiring outside the groups, whose lengths of bus are drawn: the bridges between them and
+* the 65 tap lines where they cross the bus
+Cbus VIN VSS 10f
 .ends adc4_analog

@@ -27,10 +27,10 @@ Vrefn refn 0 {vrefn}
 Vclk clk_src 0 0
 Rclk clk_src clk 50
 
-* inputs at mid-scale from 50 ohm, with the VIN bus wiring
+* inputs at mid-scale from 50 ohm, with the VIN wiring outside the groups as in adc4_analog
 Vin vin_src 0 {(vrefp + vrefn)/2}
 Rin vin_src vin 50
-Cbus vin 0 45f
+Cbus vin 0 10f
 
 .option method=gear reltol=1e-4 klu
 .control

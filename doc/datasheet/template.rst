@@ -24,7 +24,7 @@ Pins
    * - VIN
      - input
      - 0.6 to 1.0 V
-     - signal, from a 50 Ω source; at most 200 fF
+     - signal, from a 50 Ω source; its capacitance is in the cin rows below, over the specification's 200 fF
    * - REFP, REFN
      - input
      - 1.0 V, 0.6 V

@@ -21,7 +21,7 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 | Command | What it does |
 |---|---|
 | `make test` | the test command: builds the netlists and the logic, then runs the measurement known-answer tests and the logic testbenches (last line `N passed, N failed`) |
-| `bash .ci/run` | CI: installs what is missing, runs `make test`, prints signoff/pending, then `signoff run` on every configuration in signoff/ |
+| `bash .ci/run` | CI: installs what is missing, runs `make test`, prints signoff/pending, then `signoff run` on every configuration in signoff/ (the drawn group's beside adc4's, its log printed after) |
 | `make run` | the whole converter at tt with the logic, one adc bench run |
 | `make crossings` | the delay, input-capacitance and CAL-path benches at the crossing corners (slow and hot, fast and cold, fast and hot at low supply, passives against devices), outside CI; results in doc/corners.rst |
 | `make layout` | draws the code group with Magic (layout/code_group.tcl, layout/comparator.tcl) into build/layout/code_group.gds, with the LVS netlist beside it; part of `all` |
@@ -37,7 +37,7 @@ The project needs the tools of this machine's image: ngspice 45 with its Icarus 
 | adc | deck 1: adc4_analog with the logic in d_cosim through reset, calibration and 16 conversions of a 47 MHz sine; deck 2: fine trip points of the 15 assigned comparators; then the model of the same instance (below) against deck 2 | code errors, calibration cycles, DNL, INL, missing codes, the calibration path's shift and node error, model_dnl_error |
 | model | the block benches at its corner and seed, then the logic around the real-number model on 4,096-sample coherent sines at 46.97 and 189.94 MHz, and the model's calibration on 100 redrawn instances | sndr_47, sndr_190, ladder_error, the model's DNL and its yield |
 | delay | one code group with its neighbours, 5 mV beyond its trip at the 0.6 V end | delay, shortest clock-to-Q |
-| cin | adc4_analog in conversion at 0.6 and 1.0 V | input capacitance |
+| cin | adc4_analog in conversion at 0.6 and 1.0 V, on the schematic (signoff/adc4.toml) and with every group the extracted drawn one (signoff/code_group.toml) | input capacitance, with one active and one idle slice split out |
 | power | adc4_analog converting the sine, with the encoder in the kit's cells | power |
 | logic | Icarus: the engine and encoder around the model on directed and random instances, and the reset test | failures, unknown bits |
 | flow | the stock OpenROAD flow on adc4_logic at the slow and fast corners; `make flow` runs it, and it is left out of signoff/adc4.toml while its routing runs past its 10 minutes (signoff/pending) | route violations, setup and hold slack |
