@@ -212,7 +212,7 @@ The landed tree was rerun on a clean clone, the comparator was timed stage by st
      - The whole converter is never simulated on the drawn group, so every adc4 row is judged on schematic netlists with wire estimates.
      - serious
      - Open: the drawn group is to get its layout key in adc4.toml.
-     - Not yet. signoff/pending lists it.
+     - Partly: the cin bench runs adc4_analog with all fifteen groups drawn (signoff/code_group.toml). Every other adc4 bench is on schematics, listed in signoff/pending as ``drawn_core``.
    * - 27
      - cal_path_error is read at the source clock edge, before the group's own kick during the decision.
      - moderate

@@ -8,7 +8,7 @@ DATASHEET_RUN    ?= the last whole sign-off run in this tree
 
 .PHONY: datasheet datasheet-plots
 datasheet: datasheet-plots
-	tclsh doc/datasheet/generate.tcl "$(DATASHEET_RUN)" doc/datasheet/template.rst doc/datasheet.rst \
+	tclsh doc/datasheet/generate.tcl "$(DATASHEET_RUN)" $(DATASHEET_SPEC) doc/datasheet/template.rst doc/datasheet.rst \
 	  signoff/adc4.toml $(DATASHEET_VALUES) signoff/code_group.toml $(DATASHEET_GROUP)
 
 # matplotlib comes from PyPI, and the plots are made outside CI

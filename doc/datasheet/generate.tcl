@@ -1,7 +1,8 @@
 # Writes the datasheet's table of figures from signoff's values.csv files.
-# tclsh doc/datasheet/generate.tcl RUN TEMPLATE OUTPUT CONFIG VALUES [CONFIG VALUES ...]
-# RUN names the run that made the values; each CONFIG is a configuration whose [[spec]] rows
-# (its own and those of the files it includes) give the rows' order, limits and words.
+# tclsh doc/datasheet/generate.tcl RUN SPEC TEMPLATE OUTPUT CONFIG VALUES [CONFIG VALUES ...]
+# RUN names the run that made the values, SPEC is that run's spec folder of adc4; each CONFIG is
+# a configuration whose [[spec]] rows (its own and those of the files it includes) give the rows'
+# order, limits and words.
 
 proc read_lines {path} {
     set channel [open $path r]
@@ -58,15 +59,43 @@ proc format_value {value} {
     return $value
 }
 
-if {[llength $argv] < 5 || [llength $argv] % 2 == 0} {
-    puts stderr "usage: tclsh doc/datasheet/generate.tcl RUN TEMPLATE OUTPUT CONFIG VALUES \[CONFIG VALUES ...\]"
+if {[llength $argv] < 6 || [llength $argv] % 2 == 1} {
+    puts stderr "usage: tclsh doc/datasheet/generate.tcl RUN SPEC TEMPLATE OUTPUT CONFIG VALUES \[CONFIG VALUES ...\]"
     exit 2
 }
-lassign $argv run template output
+lassign $argv run spec template output
+
+proc run_logs {folder} {
+    set logs [glob -nocomplain -types f -directory $folder run.log]
+    foreach below [glob -nocomplain -types d -directory $folder *] {
+        lappend logs {*}[run_logs $below]
+    }
+    return $logs
+}
+
+# The model's DNL yield over redrawn instances. Each seeded model run prints it, and a run on
+# nominal devices has no spread to draw from.
+set yields {}
+set seeded 0
+foreach log [run_logs [file join $spec model]] {
+    set lines [read_lines $log]
+    if {[lsearch -regexp $lines {^offset_sigma_lsb = }] < 0} continue
+    incr seeded
+    set at [lsearch -regexp $lines {^model_dnl_yield_pct = [0-9.]+$}]
+    if {$at < 0} {
+        error "$log has no model_dnl_yield_pct"
+    }
+    lappend yields [lindex [lindex $lines $at] 2]
+}
+if {!$seeded} {
+    error "no seeded model run below [file join $spec model]"
+}
+set yields [lsort -real $yields]
+set yield_range "[format %.3g [lindex $yields 0]] to [format %.3g [lindex $yields end]]%"
 set table {}
 lappend table ".. list-table::" "   :header-rows: 1" "   :widths: 22 10 38 14 16" ""
 lappend table "   * - Row" "     - Limit" "     - Figures (where)" "     - Devices" "     - Bench"
-foreach {config values_path} [lrange $argv 3 end] {
+foreach {config values_path} [lrange $argv 4 end] {
     set values [read_values $values_path]
     set name [file rootname [file tail $config]]
     set benches {}
@@ -120,8 +149,8 @@ foreach line [read_lines $template] {
         append text [join $table \n] \n
     } elseif {$line eq "@OPEN@"} {
         append text [join $open \n] \n
-    } elseif {[string match "*@RUN@*" $line]} {
-        append text [string map [list @RUN@ $run] $line] \n
+    } elseif {[string match "*@*@*" $line]} {
+        append text [string map [list @RUN@ $run @DNL_YIELD@ $yield_range] $line] \n
     } else {
         append text $line \n
     }

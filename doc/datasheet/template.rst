@@ -53,7 +53,7 @@ Pins
 Operation
 ---------
 
-While RST_N is low the engine holds every comparator enabled on its group's CAL node and selects tap 0. RST_N is released through a two-flop synchroniser. From then on, each cycle every comparator decides on the tap selected the cycle before and the engine selects the next tap, one quarter LSB higher. A comparator of group j sees only taps 4j−12 to 4j+12 through its window multiplexer, and one that is already high at its window's lowest tap, or still low at its highest, is no candidate. Each threshold takes the free comparator whose first high lies closest to it, and ties go to the candidate nearest four taps above the previous threshold's choice. After tap 64, EN, CALMODE and CAL_DONE change together on the 72nd edge after release. In conversion the 15 assigned comparators sample VIN on each rising CLK edge and D follows three cycles later. Asserting RST_N restarts calibration.
+While RST_N is low the engine holds every comparator enabled on its group's CAL node and selects tap 0. RST_N is released through a two-flop synchroniser. From then on, each cycle every comparator decides on the tap selected the cycle before and the engine selects the next tap, one quarter LSB higher. A comparator of group j sees only taps 4j−12 to 4j+12 through its window multiplexer, and one that is already high at its window's lowest tap, or still low at its highest, is no candidate. Each threshold takes the free comparator whose first high lies closest to it, and ties go to the candidate nearest four taps above the previous threshold's choice. After tap 64, EN, CALMODE and CAL_DONE change together on the 72nd edge after release. In conversion the 15 assigned comparators sample VIN on each rising CLK edge and D follows three cycles later. Asserting RST_N restarts calibration. The assignment holds only at the temperature and supply at which it was made, and the converter does not calibrate again by itself, so RST_N is asserted to calibrate again after either has changed.
 
 Figures
 -------
@@ -61,6 +61,8 @@ Figures
 Each row below is a limit of the specification or of the project's own, with every figure that @RUN@ made for it. The place is the corner (tt: 1.20 V, 27 °C; ss_cold: 1.08 V, 0 °C, slow devices and passives; ff_hot: 1.32 V, 85 °C, fast devices and passives) and, where mismatch matters, the seed of the kit's mismatch models. "schematic" means the schematic netlists with estimated wire loads, "extracted" the drawn code group after capacitance extraction, and "model" the real-number model fed by that run's block benches.
 
 @FIGURES@
+
+The DNL, INL and missing-code figures above are those of the two seeded instances. For a part, what holds is a yield: the model, calibrated by the engine on 100 instances redrawn with the offset spread of each seeded run, keeps @DNL_YIELD@ of them within the specification's 0.7 LSB and with no missing code (model bench, ``model_dnl_yield_pct``, in @RUN@).
 
 The comparator's input-referred noise is an estimate. ngspice has no periodic noise analysis, so the model bench integrates the .noise density of the comparator biased at its integration phase over the integration window's noise bandwidth (benches/blocks/noise.sp), and the model draws that noise on each decision; its figures at each corner are in the row "Comparator noise" of the DNL error budget, about twice that budget's 1 mV. The transistor benches run without noise, because the devices are silent in a transient.
 
