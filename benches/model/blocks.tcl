@@ -8,11 +8,15 @@ namespace eval ::adc4model {
 
 # Every comparator on its own input, all enabled in conversion, so each group's four comparators
 # are clocked as in calibration. Each input follows a binary search about its comparator's
-# threshold, one step every two cycles: a 1 pF integrator, charged by a current pulse 2.0 ns after
+# threshold, one step every two cycles: a 1 pF integrator, charged by a current pulse 2.3 ns after
 # the decision edge whose sign is the latch output's, sets the level, so that each level has a
 # whole cycle to settle behind the slice's input switch before it is decided. A latch still
 # resolving at the pulse moves its integrator less than a full step, so the bench takes every level
 # from the integrator itself.
+#
+# At ss_cold a decision within a millivolt of the trip reaches the latch output as late as 2.1 ns
+# after the edge, so the pulse waits until 2.3 ns, and the decision is read at the pulse's end.
+# The next edge's decision reaches the latch output no earlier than 2.9 ns (ff_hot).
 proc ::adc4model::step_size {i} {
     variable search_span
     return [expr {$search_span / 2 ** ($i + 2)}]
@@ -40,7 +44,7 @@ proc ::adc4model::write_trip_deck {path root vdd period refn refp} {
 "
     set points {0 0}
     for {set i 0} {$i < $search_steps} {incr i} {
-        set start [expr {[decision_edge $i] * $period + 2.1e-9}]
+        set start [expr {[decision_edge $i] * $period + 2.3e-9}]
         set height [expr {[step_size $i] / 0.25}]
         lappend points $start 0 [expr {$start + 50e-12}] $height \
             [expr {$start + 250e-12}] $height [expr {$start + 300e-12}] 0
@@ -81,7 +85,7 @@ proc ::adc4model::trips {dir root vdd period refn refp} {
             set level [sample $run lvl$k [expr {$edge - 0.1e-9}]]
             set next [sample $run lvl$k [expr {[decision_edge [expr {$i + 1}]] * $period - 0.1e-9}]]
             set move [expr {$next - $level}]
-            if {[sample $run q$k [expr {$edge + 2.05e-9}]] > $vdd / 2.0} {
+            if {[sample $run q$k [expr {$edge + 2.6e-9}]] > $vdd / 2.0} {
                 if {$high eq "" || $level < $high} { set high $level }
                 set move [expr {-$move}]
             } else {
