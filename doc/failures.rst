@@ -313,3 +313,5 @@ Trip search read a late decision
 --------------------------------
 
 In the CI run after the VIN bus was drawn, the trip search of the model and adc benches stopped at ss_cold on both seeds ("comparator 31, step 6: its level moved −0.698 mV the way of its decision, less than half of 0.700 mV"), and at ss_cold on nominal devices ngspice stopped on "timestep too small" in the same deck. The search read each latch output 2.05 ns after its decision edge and charged the integrator from 2.1 ns. At ss_cold, decisions within a millivolt of the trip reached the latch output as late as 2.06 ns, so the level was read one way and moved the other. Across that run's trip decks, a latch output changed between 0.28 and 2.06 ns after its edge (ff_hot and ss_cold). Fix: the pulse starts 2.3 ns after the edge and the decision is read at its end, 2.6 ns, before the next edge's decision reaches the latch (0.41 ns after that edge at the earliest, at ff_hot). The three model runs at ss_cold then finished, with SNDR at 47 MHz of 24.4 and 23.6 dB on seeds 1 and 2 (signoff sim).
+
+In the next CI run, the same deck stopped at ff_hot on seed 1, in the model and adc benches alike, on "timestep too small" at 45.44 ns at a group's CAL node (trouble with node xcore.cal1). That is 0.44 ns into the decision at the edge after the last step, which the search never reads: the last level is read 0.1 ns before that edge. Fix: the deck stops at that edge.

@@ -17,6 +17,7 @@ namespace eval ::adc4model {
 # At ss_cold a decision within a millivolt of the trip reaches the latch output as late as 2.1 ns
 # after the edge, so the pulse waits until 2.3 ns, and the decision is read at the pulse's end.
 # The next edge's decision reaches the latch output no earlier than 2.9 ns (ff_hot).
+# The deck stops at the edge after the last step, since the last level is read just before it.
 proc ::adc4model::step_size {i} {
     variable search_span
     return [expr {$search_span / 2 ** ($i + 2)}]
@@ -33,7 +34,7 @@ proc ::adc4model::write_trip_deck {path root vdd period refn refp} {
     set taps [lrepeat 64 0]
     lappend taps vsupply
     set parks [concat [lrepeat 15 0] [lrepeat 12 vsupply] [lrepeat 3 0]]
-    set stop [expr {([decision_edge $search_steps] + 0.2) * $period}]
+    set stop [expr {[decision_edge $search_steps] * $period}]
     set text [deck_head "adc4 trip points of all 60 comparators in conversion" $root]
     append text "
 * the core whole and first, so that the seed draws the same devices as in the other decks
