@@ -65,10 +65,11 @@ if {[llength $argv] < 6 || [llength $argv] % 2 == 1} {
 }
 lassign $argv run spec template output
 
-proc run_logs {folder} {
-    set logs [glob -nocomplain -types f -directory $folder run.log]
+# A command bench's figures are in command.log in each run's folder.
+proc command_logs {folder} {
+    set logs [glob -nocomplain -types f -directory $folder command.log]
     foreach below [glob -nocomplain -types d -directory $folder *] {
-        lappend logs {*}[run_logs $below]
+        lappend logs {*}[command_logs $below]
     }
     return $logs
 }
@@ -77,7 +78,7 @@ proc run_logs {folder} {
 # nominal devices has no spread to draw from.
 set yields {}
 set seeded 0
-foreach log [run_logs [file join $spec model]] {
+foreach log [command_logs [file join $spec model]] {
     set lines [read_lines $log]
     if {[lsearch -regexp $lines {^offset_sigma_lsb = }] < 0} continue
     incr seeded
