@@ -130,7 +130,7 @@ The first cut was read again after it ran, and the revised calibration path was 
    * - 21
      - The input-capacitance budget sums to 186.5 fF while 244 fF was measured, and the windows add tap lines across the VIN bus.
      - serious
-     - The tap lines join the bus estimate (45 fF). The measured split at ff_hot is 45 fF of bus, 5.4 fF an active slice and 0.97 fF an idle one, 169 fF in all.
+     - The tap lines join the 10 fF estimate of wiring outside the groups. At ff_hot an active slice is 7.7 fF and an idle one 3.2 fF with its share of the VIN bus, 270 fF in all (open, finding 31).
      - ``cin`` row at every corner.
    * - 22
      - The adc bench's log scan used ``\b``, which is a backspace in a Tcl regular expression, so it never caught an error line, and every deck 1 carried d_cosim time-reversal messages.
@@ -234,7 +234,7 @@ The landed tree was rerun on a clean clone, the comparator was timed stage by st
      - Deck 1 keeps ngspice's default tolerance. The model bench calibrates the model on 100 instances of its corner, every comparator redrawn with the mean and spread of the seed's offsets, and prints the share within the DNL limit beside the seed's figures.
      - Model bench: ``model_dnl_yield_pct`` and ``model_dnl_median_lsb`` at every corner and seed, printed and not judged.
    * - 31
-     - The drawn group's VIN tracks carried 3.4 fF a slice, and the 35 fF bus estimate was below any 1 mm bus.
+     - The drawn group's VIN tracks carried 3.4 fF a slice, and the 45 fF bus estimate was below any 1 mm bus.
      - serious
      - Bus on Metal5 inside the groups, estimated alike on the schematic; still about 270 fF.
      - ``cin`` rows of both configurations.
