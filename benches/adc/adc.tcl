@@ -287,7 +287,7 @@ foreach name {dnl_lsb missing_codes inl_lsb offset_lsb} {
     puts "[string map {_lsb _before_cal_lsb missing_codes missing_codes_before_cal} $name] = [format %.4g [dict get $before $name]]"
 }
 
-set channel [open [file join $dir trips.txt] w]
+set channel [open [file join $dir assigned_trips.txt] w]
 puts $channel "# fine trip points of the assigned comparators, deck 2"
 puts $channel "refn $refn"
 puts $channel "refp $refp"
